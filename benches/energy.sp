@@ -1,0 +1,37 @@
+Energy per comparison of the StrongARM comparator, drawn from VDD and by the clock driver
+
+* SETTINGS
+* Three periods settle the cell, and the fourth, from 16 ns to 20 ns, is measured.
+.param vdd=1.8
+.param vin=1m
+.param period=4n
+.param edge=50p
+
+* SOURCES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk 0 PULSE(0 {vdd} {period} {edge} {edge} {period/2-edge} {period})
+VINP inp 0 {0.5*vdd+vin/2}
+VINN inn 0 {0.5*vdd-vin/2}
+
+* CELL
+XDUT clk inp inn outp outn vdd vss strongarm_boosted
+CLOADP outp 0 20f
+CLOADN outn 0 20f
+
+.control
+set num_threads=1
+tran 1p 21n 0 10p
+
+* FIGURES
+* A CMOS driver supplies CLK from its own VDD for the whole high phase, so the clock charge is taken
+* over the high phase, which holds the rising edge and the Miller charge after it.
+let supply = v(vdd)[0]
+meas tran charge_vdd INTEG i(VDD) FROM=16n TO=20n
+meas tran charge_clock INTEG i(VCLK) FROM=16n TO=18n
+let energy_fj = -1e15 * charge_vdd * supply
+let energy_clock_fj = -1e15 * charge_clock * supply
+echo "energy_fj = $&energy_fj"
+echo "energy_clock_fj = $&energy_clock_fj"
+.endc
+.end

@@ -1,0 +1,48 @@
+Leakage of the StrongARM comparator with the clock stopped low and stopped high
+
+* SETTINGS
+* The clock-low figure is the operating point, the end of an endless hold. With CLK high a DC
+* operating point can land on the metastable state, so the cell decides 1 mV and holds CLK high for 200 ns.
+* The currents are averaged over the last 20 ns, because a single time point carries the solver's noise.
+.param vdd=1.8
+.param vin=1m
+.param edge=50p
+.param clock_low=0
+
+* SOURCES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk 0 PWL(0 {clock_low} 10n {clock_low} {10n+edge} {vdd})
+VINP inp 0 {0.5*vdd+vin/2}
+VINN inn 0 {0.5*vdd-vin/2}
+VLOWDD vdd_low 0 {vdd}
+VLOWCLK clk_low 0 {clock_low}
+VLOWINP inp_low 0 {0.5*vdd}
+VLOWINN inn_low 0 {0.5*vdd}
+
+* CELLS
+XHIGH clk inp inn outp outn vdd vss strongarm_boosted
+XLOW clk_low inp_low inn_low outp_low outn_low vdd_low vss strongarm_boosted
+CLOADP outp 0 20f
+CLOADN outn 0 20f
+CLOWP outp_low 0 20f
+CLOWN outn_low 0 20f
+
+.control
+set num_threads=1
+
+* CLOCK LOW
+op
+let leakage_na = 1e9 * (abs(i(VLOWDD)) + abs(i(VLOWCLK)) + abs(i(VLOWINP)) + abs(i(VLOWINN)))
+echo "leakage_na = $&leakage_na"
+
+* CLOCK HIGH
+tran 10p 210n 0 1n
+meas tran current_vdd AVG i(VDD) FROM=190n TO=210n
+meas tran current_clock AVG i(VCLK) FROM=190n TO=210n
+meas tran current_inp AVG i(VINP) FROM=190n TO=210n
+meas tran current_inn AVG i(VINN) FROM=190n TO=210n
+let leakage_high_na = 1e9 * (abs(current_vdd) + abs(current_clock) + abs(current_inp) + abs(current_inn))
+echo "leakage_high_na = $&leakage_high_na"
+.endc
+.end

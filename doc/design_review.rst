@@ -1,0 +1,197 @@
+Design review of the plan, project record
+=========================================
+
+This table is the project's own record of the findings R1 to R11 of "Design
+review of the plan", the review of our plan "Comparator sizing tool", and of
+the cases S1 and S2 of the second review of the plan (issue 5), with what we
+do about each. The failing cases give the reviews' numbers, from their own
+ngspice runs (R1 to R11) and from hand calculation (S1, S2), so they show how
+a fault works and not what our cell measures. S1 and S2 are rated on the
+review's scale of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 20 13
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Exists yet
+   * - R1
+     - high
+     - At ss_cold with the supply at -10 %, VTn + VTp of a standard-VT
+       latch is 1.70 V against 1.62 V on SKY130, and boosted cells took
+       1.05 to 1.3 ns against the 700 ps limit, while SG13G2 at 1.08 V took
+       0.6 to 1.5 ns against 500 ps. An engine that keeps only designs that
+       meet every row then writes nothing and CI stops before signoff.
+     - The binding corners sit at the nominal supply, and stretch rows
+       measure the ±10 % range on every run. The engine always writes the
+       candidate with the smallest worst shortfall and names its predicted
+       misses by row and corner. On SKY130 the latch pair may use
+       nfet_01v8_lvt and pfet_01v8_lvt, as our first hand sizing does.
+     - The decision bench at ss_cold on the extracted cell in signoff. The
+       stretch rows at -10 % supply. An engine case with limits that no grid
+       point meets, which must write sizes and list the misses.
+     - partly. The decision bench and the stretch rows run on every signoff
+       run. The engine case is not built, because the engine is not.
+   * - R2
+     - high
+     - The CLK-driven quarter carries most of the current at VCM = VDD/2, so
+       the integration gain falls below 1 and latch and boost mismatch grow
+       at the input. 40 mismatch samples gave 24.5 mV sigma for a boosted
+       cell against 3.7 mV for the standard cell of equal width.
+     - The engine takes each device pair's offset sensitivity from a
+       gate-shift run in ngspice and combines it with the fitted AVT. The
+       search covers latch W and L, tail width, input L and latch device
+       type. The offset of the boosted cell is the project's central study.
+     - Engine sensitivities against one gate-shift run each for the boost
+       and latch NMOS pairs. Offset Monte Carlo of both variants.
+     - no. The engine sensitivities and the offset Monte Carlo are not
+       built, and the offset bench stands in the pending list.
+   * - R3
+     - high
+     - With CLK parked low the tail node charges to about VCM - VT, and the
+       first edge after idle is slower (930 ps against 682 ps steady at
+       ss_cold for one sizing). At VCM = 0.45 VDD the boosted cell raised the
+       wrong output after idle for inputs up to 100 mV.
+     - The decision bench measures the first edge after CLK has been low for
+       100 ns and the steady sixth edge, and prints the worse. A wrong output,
+       or both outputs crossing VDD/2 in one cycle, voids the figure. The
+       bench also checks the sign at that common mode and amplitude. The
+       engine accepts a candidate only after a schematic run at ss_cold
+       decides correctly in both cycles.
+     - The decision bench, with its unit cases in tests/test_decision.tcl.
+       A cell with swapped inputs must give no decision time.
+     - yes
+   * - R4
+     - medium
+     - With CLK low both output-inverter PMOS are off with the full supply
+       across them. On SKY130 at ff_hot pfet_01v8 at L = 0.15 µm leaks
+       57 nA/µm, and a 3 µm device per side drew 281 nA against the 200 nA
+       limit. The engine had no leakage model and favours minimum L.
+     - The engine predicts leakage from the VGS = 0 rows of the ff_hot
+       tables. On SKY130 every PMOS that is off in idle has L of at least
+       0.18 µm (1.4 nA/µm), and the sizes reader refuses a shorter
+       output-inverter PMOS.
+     - A unit case of the sizes reader with a short output-inverter PMOS,
+       which must be refused. The leakage bench at ff_hot on that device,
+       which must fail. Predicted against ngspice leakage at one point.
+     - partly. The sizes reader's unit case exists. The leakage bench and the
+       comparison with the prediction are not built.
+   * - R5
+     - medium
+     - The goal divided the standard cell's schematic decision time by the
+       boosted cell's extracted one. Adding 2 fF to each inner node made a
+       boosted cell 7 % slower and the goal read 0.98, though like for like
+       it still won by 10 %.
+     - The standard cell is laid out by the same generator, and the locked
+       goal compares the two extracted figures at VCM = 0.45 VDD on the
+       typical corner. The engine treats the goal as a constraint.
+     - The goals check of ``signoff run``.
+     - no. The standard cell and the goal's bench are not built, and the goal
+       stays pending.
+   * - R6
+     - medium
+     - A 3 + 1 split in two-finger units has one boost unit per side, and
+       the two boost centroids lie a unit pitch apart, so the layout check
+       fails. At the kit's minimum width the boost cannot be drawn in
+       two-finger units (0.21 µm fingers have no model).
+     - Input and boost are drawn in whole two-finger units, a multiple of 6
+       input and 2 boost units per side. The sizes reader refuses any other
+       split. The boost_min_width fault sets two boost units per side at the
+       minimum finger width.
+     - A unit case of the sizes reader with that split, which must be
+       refused. The layout check of the centroids. The fault's build on a
+       copy.
+     - partly. The sizes reader's unit case exists. The layout check of the
+       centroids is not built.
+   * - R7
+     - high
+     - The planted faults may not move their rows past the limits. With the
+       boost at minimum width cm_ratio stayed between 1.0 and 1.82, a
+       quartered tail added 10 to 30 % to the decision time, and an open
+       boost gate made one sizing faster.
+     - ``make size`` applies each sizes-level fault to the written design and
+       runs its row on the schematic at every corner, recording the shift
+       beside the margin. boost_gate_open gets a further entry on
+       spec:cm_ratio. A fault that breaks nothing is listed as a miss with
+       its shift, and the design is not weakened.
+     - The schematic fault probe on each kit, then the ``[[fault]]`` entries.
+     - partly. The schematic probe of tail_quarter and boost_min_width at
+       every corner was run by hand on the first SKY130 sizing, and its shifts are
+       recorded in the project's notes on faults. The engine's probe is not
+       built.
+   * - R8
+     - medium
+     - At the static noise point the reset PMOS carried 37 % of the input
+       halves' noise power though they are off during the comparison, while
+       the latch PMOS, gates at VDD there, got no source. The noise read
+       about 17 % high.
+     - No trnoise source on the reset devices during the comparison (S1 adds
+       their noise while they conduct). The latch sources are sized at the
+       balanced point with CLK high, held by ``.nodeset``. The static check
+       compares ``.noise`` with trnoise at both points.
+     - ``.noise`` at both points, and the noise bench with and without the
+       reset-device sources.
+     - no. The noise bench is not built.
+   * - R9
+     - medium
+     - trnoise in ngspice 45 does not repeat, even with a seed. A probit fit
+       spreads 9.5 % at 80 cycles per level and 4.1 % at 400, so a row near
+       its limit passes and fails on one commit.
+     - trnoise stays, as specified. The engine keeps the predicted noise at
+       or below 0.7 mV so that the row clears its limit by several spreads.
+       The fit fails when every level saturates.
+     - Two runs of the noise bench on one commit, compared. A unit case with
+       every level saturated, which must fail.
+     - no. The noise bench is not built.
+   * - R10
+     - high
+     - The noise bench costs 83 ms per cycle on a SKY130 schematic and 656 ms
+       on an extracted SG13G2 stand-in. 2000 cycles at four corners on both
+       kits take about 131 CPU-minutes, over the 60-minute CI limit on two
+       cores.
+     - CI runs a short form of at most 600 cycles per corner at three levels
+       near 0 and ±1.2 sigma. The long form of five levels of 400 cycles
+       runs in ``make datasheet``. The CI budget is measured on two cores at
+       every review.
+     - One extracted SG13G2 noise corner timed with ``signoff sim``. One CI
+       run pinned to two cores.
+     - no. The noise bench is not built.
+   * - R11
+     - medium
+     - Four of 40 offset samples ended at the ±40 mV search bound and printed
+       the bound, so the sigma came out low.
+     - The offset search spans ±150 mV in at least 12 steps, and a sample
+       that ends at the bound gives no value.
+     - A unit case whose sample reaches the bound, which must fail.
+     - no. The offset bench is not built.
+   * - S1
+     - high
+     - When CLK rises the reset PMOS open and leave their thermal noise on
+       the latch nodes and the input-pair drains. For 30 fF per latch node
+       at 85 °C this is sqrt(2kT/C) = 0.57 mV rms differential, or 0.82 mV
+       at the input at an integration gain of 0.7, so a design printing the
+       engine's target really has 1.08 mV against the 1.0 mV limit. The
+       static check cannot show it, because it has no reset phase.
+     - The noise bench is not built, so its description in the plan
+       ("Comparator sizing tool", Noise) is amended by a rule. The noise bench
+       must include the noise that the reset devices sample when they open, for
+       example with a noise source per reset device that is active only
+       while it conducts, checked against kT/C on the nodes after reset.
+     - The noise bench with the reset-device sources, and the check of the
+       noise left on the nodes after reset against kT/C.
+     - no. The row ``unbuilt:noise:reset_sampling`` stands in the pending
+       list.
+   * - S2
+     - high
+     - The bench took the worse of the two cycles at each common mode and
+       divided them. With 900 ps after idle and 880 ps steady at 0.45 VDD,
+       and 400 ps and 340 ps at 0.85 VDD, it printed 2.25 and passed, while
+       the steady ratio of a burst is 2.59 against the 2.5 limit.
+     - Fixed. The decision bench takes the ratio cycle by cycle and prints
+       the greater.
+     - A unit case with the case's times, which must give the steady ratio.
+     - yes

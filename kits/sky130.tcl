@@ -1,0 +1,96 @@
+# SKY130 at 1.8 V: device names, model headers and layout rules
+
+# DEVICES
+# Lengths and widths in um. The LVT minimum lengths and widths are those below which the kit has no model.
+set kit(name) sky130
+set kit(pdk) sky130A
+set kit(magic_tech) sky130A
+set kit(models) {
+    nfet_01v8     {spice sky130_fd_pr__nfet_01v8     type n min_l 0.15 min_w 0.42}
+    pfet_01v8     {spice sky130_fd_pr__pfet_01v8     type p min_l 0.15 min_w 0.42}
+    nfet_01v8_lvt {spice sky130_fd_pr__nfet_01v8_lvt type n min_l 0.15 min_w 0.42}
+    pfet_01v8_lvt {spice sky130_fd_pr__pfet_01v8_lvt type p min_l 0.35 min_w 0.42}
+}
+# Every PMOS that is off with CLK low needs this length, because pfet_01v8 at 0.15 um leaks 57 nA/um at ff_hot.
+set kit(idle_off_pmos_min_l) 0.18
+
+# MODEL HEADERS
+set kit(model_library) "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"
+set kit(spiceinit) {set ngbehavior=hsa}
+# The library sets scale=1e-6, so sizes are written as bare numbers in um
+set kit(length_unit) ""
+set kit(area_unit) ""
+
+# Diffusion length beside a gate, for the junction areas of the schematic
+set kit(diffusion_um) 0.29
+
+# LAYOUT RULES
+# Grid and rule values in um, from the kit's Magic technology (sky130A.tech, DRC style full) and from its
+# device generators (sky130A.tcl, namespace sky130). layout/generate.tcl takes every layer name and value from here;
+# the generator values are checked against the kit's own ruleset when Magic runs.
+set kit(grid) 0.005
+set kit(guard_ring_width) 0.34
+# Magic procedures that draw a kit device: ${namespace}::${name}_defaults and ${namespace}::${name}_draw
+set kit(layout_generators) {
+    namespace sky130
+    nfet_01v8     sky130_fd_pr__nfet_01v8
+    nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
+    pfet_01v8     sky130_fd_pr__pfet_01v8
+    pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt
+}
+# Magic layer names by role
+set kit(layout_layers) {
+    poly poly  poly_contact pc  li li  mcon mcon  m1 metal1  via1 via1  m2 metal2  via2 via2  m3 metal3
+    ptap psd  ptap_contact psc  ntap nsd  ntap_contact nsc  nwell nwell  diff_contact {ndc pdc}
+    diffusion {ndiff pdiff ndc pdc nfet nfetlvt pfet pfetlvt}  gate {nfet nfetlvt pfet pfetlvt}
+}
+set kit(layout_rules) {
+    gate_to_diffcont    0.145
+    gate_to_polycont_n  0.275
+    gate_to_polycont_p  0.32
+    gate_extension      0.13
+    gate_overlap        0.03
+    min_effl            0.185
+    min_allc            0.26
+    contact             0.17
+    contact_poly        0.08
+    contact_li          0.08
+    diff_surround       0.06
+    tap_contact_end     0.12
+    mcon                0.17
+    mcon_m1             0.03
+    mcon_m1_end         0.06
+    via1                0.26
+    via1_end            0.03
+    via1_space          0.06
+    via2                0.28
+    via2_m2_end         0.045
+    via2_m3             0.025
+    via2_m3_end         0.025
+    poly_space          0.21
+    poly_diff_space     0.075
+    li_width            0.17
+    li_space            0.17
+    m1_width            0.14
+    m1_space            0.14
+    m1_area             0.083
+    m2_width            0.14
+    m2_space            0.14
+    m2_area             0.0676
+    m3_width            0.30
+    m3_space            0.30
+    diff_space          0.27
+    vt_space            0.42
+    nwell_pdiff         0.18
+    nwell_ntap          0.18
+    nwell_ptap          0.13
+    nwell_ndiff         0.34
+    tap_width           0.34
+}
+# Floorplan margins, in um: not rules of the kit but room that the generator keeps
+set kit(layout_margins) {
+    device_gap   0.40
+    centre_gap   0.60
+    ring_gap     0.30
+    column_gap   0.10
+}

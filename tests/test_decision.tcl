@@ -1,0 +1,247 @@
+# Decision-time bench through the plain ngspice path, at the tt corner
+
+source benches/run.tcl
+
+set deck benches/decision.sp
+set good design/sky130/strongarm_boosted.sizes.tcl
+set cases tests/cases/decision
+
+# RUNS
+# Every ngspice run starts at once in a child tclsh with its own folder under build/tests, so that the runs
+# overlap; a case then waits for its run. The child prints only the outcome of its script as {code result}.
+set prelude {
+    source benches/run.tcl
+    source emit/netlist.tcl
+    proc read_file {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
+    proc write_file {path text} { set channel [open $path w]; puts -nonewline $channel $text; close $channel }
+}
+
+proc start {name script} {
+    global prelude runs
+    set folder build/tests/decision_$name
+    file delete -force $folder
+    file mkdir $folder
+    set body "$prelude\n[list set folder $folder]\nputs \[list \[catch [list $script] result\] \$result\]"
+    set runs($name) [list [open |[list tclsh << $body 2> $folder/child.log]] $folder]
+}
+
+# Figures of a run; an error of the run is raised here
+proc finish {name} {
+    global runs outcomes
+    if {![info exists outcomes($name)]} {
+        lassign $runs($name) channel folder
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            set outcomes($name) [list 1 "child of run $name stopped: $message"]
+        } elseif {[catch {llength $output} length] || $length != 2} {
+            set outcomes($name) [list 1 "child of run $name printed '[string trim $output]'"]
+        } else {
+            set outcomes($name) $output
+        }
+    }
+    lassign $outcomes($name) code result
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no $name in [list $figures]"
+    }
+    return [dict get $figures $name]
+}
+
+proc near {figures name expected tolerance} {
+    set value [figure $figures $name]
+    if {abs($value - $expected) > $tolerance} {
+        error "$name = $value, expected $expected within $tolerance"
+    }
+}
+
+proc run_log {name} {
+    return [read_file build/tests/decision_$name/run.log]
+}
+
+# A fake-cell run with one scenario of delays
+proc start_fake {name} {
+    global deck cases
+    start $name [string map [list DECK $deck CASES $cases NAME $name] {
+        bench::run sky130 tt DECK [list CASES/fake_cell.spice CASES/fake_NAME.spice] $folder
+    }]
+}
+
+start real_cell [string map [list DECK $deck GOOD $good] {
+    write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
+    bench::run sky130 tt DECK [list $folder/strongarm_boosted.spice] $folder
+}]
+
+# The real cell is renamed to strongarm_boosted_real, which the wrapper calls with INP and INN exchanged
+start swapped_inputs [string map [list DECK $deck GOOD $good CASES $cases] {
+    set text [netlist::write [sizes::read GOOD] boosted]
+    set renamed [regsub -all -line {^(\.subckt|\.ends) strongarm_boosted\M} $text {\1 strongarm_boosted_real}]
+    if {[regexp -all -line {^\.(subckt|ends) strongarm_boosted_real\M} $renamed] != 2} {
+        error "the real cell was not renamed"
+    }
+    write_file $folder/strongarm_boosted_real.spice $renamed
+    bench::run sky130 tt DECK [list $folder/strongarm_boosted_real.spice CASES/swapped_inputs.spice] $folder
+}]
+
+start missing_dut [string map [list DECK $deck CASES $cases] {
+    bench::run sky130 tt DECK [list CASES/no_dut.spice] $folder
+}]
+
+# The deck cut off inside its control block, after the line that starts the loop over cells
+start cut_off_deck [string map [list DECK $deck GOOD $good] {
+    set lines [split [read_file DECK] \n]
+    set last [lsearch -glob $lines {foreach cell *}]
+    if {$last < 0} {
+        error "DECK has no loop over cells to cut in"
+    }
+    write_file $folder/cut.sp [join [lrange $lines 0 $last] \n]\n
+    write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
+    bench::run sky130 tt $folder/cut.sp [list $folder/strongarm_boosted.spice] $folder
+}]
+
+# The deck with its tran line misspelt as trna
+start broken_control_line [string map [list DECK $deck GOOD $good] {
+    set text [read_file DECK]
+    set broken [regsub -line {^tran } $text {trna }]
+    if {$broken eq $text} {
+        error "DECK has no tran line to break"
+    }
+    write_file $folder/broken.sp $broken
+    write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
+    bench::run sky130 tt $folder/broken.sp [list $folder/strongarm_boosted.spice] $folder
+}]
+
+foreach scenario {steady_ratio idle_ratio other_output late_decision} {
+    start_fake $scenario
+}
+
+# REAL CELL
+test decision.real_cell_gives_all_figures {
+    set figures [finish real_cell]
+    foreach name {tdec_ps tdec_high_ps tdec_low_ps cm_ratio} {
+        figure $figures $name
+    }
+    set tdec [figure $figures tdec_ps]
+    expect {$tdec > 0 && $tdec < 2000} "tdec_ps = $tdec"
+}
+
+test decision.swapped_inputs_give_no_tdec {
+    set figures [finish swapped_inputs]
+    expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
+    expect {[regexp -line {^decision: cell mid } [run_log swapped_inputs]]} "no decision line for the mid cell"
+}
+
+# BROKEN RUNS
+test decision.missing_dut_fails {
+    expect_error {ngspice*} {finish missing_dut}
+}
+
+test decision.cut_off_deck_fails {
+    expect_error {ngspice*} {finish cut_off_deck}
+}
+
+test decision.broken_control_line_fails {
+    expect_error {ngspice*} {finish broken_control_line}
+}
+
+# WORST PICK
+# The fake cell answers after delays set in its scenario file, so every figure is known by hand.
+test decision.tdec_steady_cycle_slower {
+    near [finish steady_ratio] tdec_ps 300 2
+}
+
+test decision.tdec_idle_cycle_slower {
+    near [finish idle_ratio] tdec_ps 450 2
+}
+
+test decision.cm_ratio_steady_cycle_greater {
+    set figures [finish steady_ratio]
+    near $figures tdec_low_ps 900 2
+    near $figures tdec_high_ps 400 2
+    near $figures cm_ratio 2.588 0.01
+}
+
+test decision.cm_ratio_idle_cycle_greater {
+    set figures [finish idle_ratio]
+    near $figures tdec_low_ps 800 2
+    near $figures tdec_high_ps 300 2
+    near $figures cm_ratio 4.0 0.01
+}
+
+# WRONG-OUTPUT VOIDS
+test decision.other_output_crossing_voids_tdec {
+    set figures [finish other_output]
+    expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
+    expect {[regexp -line {^decision: cell mid gave no valid decision in cycle 1$} [run_log other_output]]}
+    near $figures tdec_high_ps 300 2
+    near $figures tdec_low_ps 300 2
+    near $figures cm_ratio 1.0 0.01
+}
+
+test decision.late_decision_voids_tdec_high {
+    set figures [finish late_decision]
+    foreach name {tdec_high_ps cm_ratio} {
+        expect {![dict exists $figures $name]} "$name is printed"
+    }
+    expect {[regexp -line {^decision: cell high gave no valid decision in cycle 0$} [run_log late_decision]]}
+    near $figures tdec_ps 300 2
+    near $figures tdec_low_ps 300 2
+}
+
+# CORNERS AND INPUTS
+test decision.unknown_corner_fails {
+    expect_error {*corner nocorner is not in*} {
+        bench::run sky130 nocorner $deck [list $cases/fake_cell.spice] build/tests/decision_unknown_corner
+    }
+}
+
+test decision.missing_limits_file_fails {
+    expect_error {*limits file*not found*} {bench::corners $cases/no_such.limits.toml}
+}
+
+test decision.garbled_corner_line_fails {
+    expect_error {*can't read the corner line 'vdd 1.8'*} {bench::corners $cases/garbled_corner.limits.toml}
+}
+
+test decision.empty_corner_value_fails {
+    expect_error {*vdd*} {bench::corners $cases/empty_value.limits.toml}
+}
+
+test decision.unclosed_quote_fails {
+    expect_error {*process*} {bench::corners $cases/unclosed_quote.limits.toml}
+}
+
+test decision.corner_named_twice_fails {
+    expect_error {*tt*} {bench::corners $cases/corner_twice.limits.toml}
+}
+
+test decision.locked_limits_corners_read {
+    set corners [bench::corners signoff/sky130.limits.toml]
+    expect {[lsort [dict keys $corners]] eq {ff_hot ss_cold ss_hot tt}} "corners [dict keys $corners]"
+    expect {[dict get $corners tt process] eq "tt" && [dict get $corners tt vdd] == 1.8 && [dict get $corners tt temp] == 27}
+}
+
+test decision.missing_deck_or_netlist_fails {
+    expect_error {*deck*not found*} {
+        bench::run sky130 tt $cases/no_such_deck.sp [list $cases/fake_cell.spice] build/tests/decision_missing_deck
+    }
+    expect_error {*cell netlist*not found*} {
+        bench::run sky130 tt $deck [list $cases/no_such_cell.spice] build/tests/decision_missing_netlist
+    }
+}
+
+test decision.supply_not_a_voltage_fails {
+    expect_error {*supply 1.8V is not a voltage*} {
+        bench::run sky130 tt $deck [list $cases/fake_cell.spice] build/tests/decision_bad_supply 0 1 1.8V
+    }
+}
+
+# Runs that a failed case left unread
+foreach name [array names runs] {
+    catch {finish $name}
+}

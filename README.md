@@ -1,0 +1,34 @@
+# jurlatchsizer
+
+jurlatchsizer sizes comparators and gain stages for SKY130 at 1.8 V and SG13G2 at 1.2 V, and hands each block to sign-off. Its first block is the gm-boosted StrongARM comparator `strongarm_boosted`, after the comparator of "A 28 nm 2 GS/s 5-b Single-channel SAR ADC with gm-boosted StrongARM Comparator", Section III. The second is a power-gated VGA.
+
+## Set-up
+
+Two commands do all of it on a fresh machine, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | writes the netlists, draws the layouts and runs `signoff run` on both kits |
+| `make test` | runs the unit tests, then the same sign-off |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+## Tools
+
+The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netgen`, `klayout` and `signoff`, with the kits under `$PDK_ROOT` (sky130A and ihp-sg13g2).
+
+`signoff` is the project's sign-off. It judges the layouts, the extracted netlists and the benches against the locked specification in `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| sizer/ | the sizes file reader |
+| kits/ | one Tcl file for each kit: device names, model headers and layout rules |
+| emit/ | the netlist writer |
+| layout/ | the Magic Tcl layout generator |
+| benches/ | ngspice decks of the benches, and the plain ngspice path `benches/run.tcl` |
+| design/sky130/ | the sizes of the SKY130 cells |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the review table and reports |
+| tests/ | unit tests, `tests/cases` (own inputs), `tests/faults` (planted patches) |

@@ -1,0 +1,42 @@
+# First sizing of strongarm_boosted on SKY130
+
+This note gives the hand sizing behind `design/sky130/strongarm_boosted.sizes.tcl`. The sizing engine of a later issue will replace it. The cell is the gm-boosted StrongARM latch of the plan, with the input pair split 3:1 between the inputs and CLK, four reset PMOS and two output inverters that drive 20 fF each.
+
+## Sizes
+
+| Device | Model | Units | Fingers | Finger width (um) | L (um) | Total width (um) |
+|---|---|---|---|---|---|---|
+| tail | nfet_01v8 | 2 halves | 8 | 2.0 | 0.15 | 32 |
+| input | nfet_01v8 | 6 per side | 2 | 0.5 | 0.3 | 6 per side |
+| boost | nfet_01v8 | 2 per side | 2 | 0.5 | 0.3 | 2 per side |
+| latch_n | nfet_01v8_lvt | 1 per side | 2 | 0.5 | 0.15 | 1 |
+| latch_p | pfet_01v8_lvt | 1 per side | 2 | 0.5 | 0.35 | 1 |
+| reset_latch, reset_drain | pfet_01v8 | 1 per side | 1 | 0.42 | 0.15 | 0.42 |
+| inverter_n | nfet_01v8 | 1 per side | 1 | 0.84 | 0.15 | 0.84 |
+| inverter_p | pfet_01v8 | 1 per side | 1 | 1.26 | 0.18 | 1.26 |
+
+## Hand calculation
+
+We sized in three steps, each against the row that binds it hardest.
+
+**Energy sets the input pair.** The energy row allows 300 fJ per comparison at ff_hot. One output load rises in every comparison, which costs 20 fF × (1.8 V)² = 65 fJ. Both input-pair drains swing the full supply in every cycle, so with about 100 fJ left for them each drain may carry about 15 fF. The drains hold the junctions of eight two-finger units and the channel charge of the input and boost devices, which are in triode at the end of each comparison. Fingers of 0.5 um at L = 0.3 um keep them near that figure. The wide variant below, with fingers of 1.5 um, is far over the row even at tt.
+
+**The first edge after idle sets the tail.** With CLK low the tail node charges to about VCM − VT through the input devices. At the first edge the boost devices, whose gates rise with CLK, pour charge into the tail node faster than a weak tail drains it. The input devices then stay off while the drains fall, and the latch decides on whatever imbalance it has. At VCM = 0.45 VDD on ss_cold this gave the wrong output for ±100 mV. A tail whose W/L is about eight times the W/L of the input and boost devices of one side pulls the node down fast enough. The variants below show the boundary.
+
+**The latch uses LVT devices.** At ss_cold the standard-VT pair has VTn + VTp close to VDD, and the plan allows nfet_01v8_lvt and pfet_01v8_lvt for the latch (review finding R1). The output-inverter PMOS, which is off with CLK low, has L = 0.18 um (finding R4).
+
+We expect the offset row to be missed. The boost devices carry most of the current at VCM = VDD/2, so the integration gain is low and the boost and latch mismatch dominate (finding R2). The offset bench is not built yet and the offset study belongs to a later issue.
+
+## Variants
+
+Each variant changes the committed sizes as listed. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept.
+
+| Variant | Change against the committed sizes | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
+|---|---|---|---|---|---|
+| wide | tail 2 × 4 × 2.0 um; input and boost 1.5 um fingers; latch 1.5 um fingers; reset 1.0 um; inverters 1.0 and 2.0 um | fails in both cycles | not run | none | 437 at tt |
+| S1 | tail 2 × 4 × 1.0 um | fails after idle | fails after idle | 416 | 225 |
+| S2 | tail 2 × 4 × 2.0 um | passes | fails after idle | 386 | 230 |
+| S5 | tail 2 × 6 × 2.0 um | passes | passes | 382 | 237 |
+| committed | tail 2 × 8 × 2.0 um | passes | passes | 379 | 245 |
+
+The committed sizes keep the widest tail of the set, because extraction adds capacitance to the tail node and the sign check was the boundary in every variant. The tail gate loads CLK, not VDD, so its cost is in the clock energy, a stretch row.
