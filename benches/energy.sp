@@ -1,7 +1,8 @@
 Energy per comparison of the StrongARM comparator, drawn from VDD and by the clock driver
 
 * SETTINGS
-* Three periods settle the cell, and the fourth, from 16 ns to 20 ns, is measured.
+* Three periods settle the cell, and the fourth is measured. Its window starts 0.1 ns before the edge at 16 ns,
+* because INTEG starts at the first time point after FROM and would lose the start of the edge.
 .param vdd=1.8
 .param vin=1m
 .param period=4n
@@ -27,8 +28,8 @@ tran 1p 21n 0 10p
 * A CMOS driver supplies CLK from its own VDD for the whole high phase, so the clock charge is taken
 * over the high phase, which holds the rising edge and the Miller charge after it.
 let supply = v(vdd)[0]
-meas tran charge_vdd INTEG i(VDD) FROM=16n TO=20n
-meas tran charge_clock INTEG i(VCLK) FROM=16n TO=18n
+meas tran charge_vdd INTEG i(VDD) FROM=15.9n TO=19.9n
+meas tran charge_clock INTEG i(VCLK) FROM=15.9n TO=18n
 let energy_fj = -1e15 * charge_vdd * supply
 let energy_clock_fj = -1e15 * charge_clock * supply
 echo "energy_fj = $&energy_fj"

@@ -25,12 +25,11 @@ set kit(area_unit) ""
 set kit(diffusion_um) 0.29
 
 # LAYOUT RULES
-# Grid and rule values in um, from the kit's Magic technology (sky130A.tech, DRC style full) and from its
-# device generators (sky130A.tcl, namespace sky130). layout/generate.tcl takes every layer name and value from here;
-# the generator values are checked against the kit's own ruleset when Magic runs.
+# Values in um, from the kit's Magic technology (full DRC style) and its Magic device generators.
+# The layout generator checks the generator values against the kit's own ruleset before it draws.
 set kit(grid) 0.005
 set kit(guard_ring_width) 0.34
-# Magic procedures that draw a kit device: ${namespace}::${name}_defaults and ${namespace}::${name}_draw
+# Device generators, as NAMESPACE::NAME_defaults and NAME_draw
 set kit(layout_generators) {
     namespace sky130
     nfet_01v8     sky130_fd_pr__nfet_01v8
@@ -38,7 +37,7 @@ set kit(layout_generators) {
     pfet_01v8     sky130_fd_pr__pfet_01v8
     pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt
 }
-# Magic layer names by role
+# Magic layers by role
 set kit(layout_layers) {
     poly poly  poly_contact pc  li li  mcon mcon  m1 metal1  via1 via1  m2 metal2  via2 via2  m3 metal3
     ptap psd  ptap_contact psc  ntap nsd  ntap_contact nsc  nwell nwell  diff_contact {ndc pdc}
@@ -47,11 +46,8 @@ set kit(layout_layers) {
 set kit(layout_rules) {
     gate_to_diffcont    0.145
     gate_to_polycont_n  0.275
-    gate_to_polycont_p  0.32
     gate_extension      0.13
     gate_overlap        0.03
-    min_effl            0.185
-    min_allc            0.26
     contact             0.17
     contact_poly        0.08
     contact_li          0.08
@@ -69,14 +65,11 @@ set kit(layout_rules) {
     via2_m3_end         0.025
     poly_space          0.21
     poly_diff_space     0.075
-    li_width            0.17
     li_space            0.17
     m1_width            0.14
     m1_space            0.14
-    m1_area             0.083
     m2_width            0.14
     m2_space            0.14
-    m2_area             0.0676
     m3_width            0.30
     m3_space            0.30
     diff_space          0.27
@@ -87,7 +80,9 @@ set kit(layout_rules) {
     nwell_ndiff         0.34
     tap_width           0.34
 }
-# Floorplan margins, in um: not rules of the kit but room that the generator keeps
+# Via sizes are Magic's, which include the basic metal enclosure; an _end value is the extra enclosure in one
+# direction only. gate_overlap is how far the poly that joins gate fingers overlaps their ends.
+# Floorplan margins
 set kit(layout_margins) {
     device_gap   0.40
     centre_gap   0.60

@@ -1,0 +1,1342 @@
+# Magic layout generator of the StrongARM comparator, from a sizes file
+
+namespace eval layout {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Left-half nets and their mirrors
+    variable mirror {DP DN DN DP LP LN LN LP OUTP OUTN OUTN OUTP INP INN INN INP}
+}
+source [file join $layout::root sizer sizes.tcl]
+
+# ------------------------------------------------------------------------------------------------ SETUP
+
+proc layout::setup {sizes_path variant} {
+    variable sizes [sizes::read $sizes_path]
+    variable kit [dict get $sizes kit]
+    foreach key {layout_rules layout_layers layout_margins layout_generators grid guard_ring_width} {
+        if {![dict exists $kit $key]} {
+            error "kit [dict get $kit name] has no $key in its LAYOUT RULES"
+        }
+    }
+    variable rules [dict get $kit layout_rules]
+    variable layers [dict get $kit layout_layers]
+    variable margins [dict get $kit layout_margins]
+    variable generators [dict get $kit layout_generators]
+    variable grid [dict get $kit grid]
+    variable ring_width [dict get $kit guard_ring_width]
+    if {$variant ni {boosted standard}} {
+        error "variant $variant: boosted or standard"
+    }
+    variable top [dict get $sizes cell]
+    if {$variant eq "standard"} {
+        set top [string map {boosted standard} $top]
+    }
+    # Boost gates routed as BOOST_CLK, joined to CLK in one place (BOOST GATES TO CLK)
+    variable variant_name $variant
+    variable boost_gates [expr {$variant eq "standard" ? {INP INN} : {BOOST_CLK BOOST_CLK}}]
+    foreach key {device_gap centre_gap ring_gap} {
+        if {[margin $key] < [rule diff_space] - 1e-6} {
+            error "layout margin $key [margin $key] um is under the diffusion spacing [rule diff_space] um"
+        }
+    }
+    check_generator
+}
+
+# Rule table against the kit's generator
+proc layout::check_generator {} {
+    variable generators
+    set kit_namespace [dict get $generators namespace]
+    if {[catch {set ruleset [set ${kit_namespace}::ruleset]}]} {
+        error "the kit's Magic device generators (${kit_namespace}::ruleset) are not loaded: run with the kit's magicrc"
+    }
+    foreach {ours theirs} {gate_to_diffcont gate_to_diffcont gate_to_polycont_n gate_to_polycont
+                           gate_extension gate_extension contact contact_size contact_poly poly_surround
+                           contact_li metal_surround diff_surround diff_surround} {
+        if {abs([rule $ours] - [dict get $ruleset $theirs]) > 1e-6} {
+            error "kit rule $ours is [rule $ours] um but the kit's generator uses [dict get $ruleset $theirs] um"
+        }
+    }
+}
+
+proc layout::rule {key} {
+    variable rules
+    if {![dict exists $rules $key]} {
+        error "the kit's layout rules have no $key"
+    }
+    return [dict get $rules $key]
+}
+
+proc layout::margin {key} {
+    variable margins
+    return [dict get $margins $key]
+}
+
+proc layout::layer {role} {
+    variable layers
+    return [dict get $layers $role]
+}
+
+# Value on the grid, as text
+proc layout::on_grid {value} {
+    variable grid
+    return [format %.4f [expr {round($value / $grid) * $grid}]]
+}
+
+# Rounded up to the grid
+proc layout::grid_up {value} {
+    variable grid
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
+}
+
+# ------------------------------------------------------------------------------------------------ SHAPES
+
+# Contact cut centred on x y
+# The centre goes on the grid rather than the edges, so that a cut never loses a grid step of its size.
+proc layout::cut {role x y half_width half_height} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rectangle $role [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+proc layout::rectangle {role x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint [layer $role]
+}
+
+# METAL1
+# Every metal1 shape outside the kit's devices is drawn here; widths and the spacing that callers keep are m1_width
+# and m1_space of the rule table.
+proc layout::m1 {x1 y1 x2 y2} {
+    if {min(abs($x2 - $x1), abs($y2 - $y1)) < [rule m1_width] - 1e-6} {
+        error "a metal1 shape at ($x1 $y1) is narrower than [rule m1_width] um"
+    }
+    rectangle m1 $x1 $y1 $x2 $y2
+}
+
+# Stub half width, as the kit's contact metal1
+proc layout::stub_half {} {
+    return [expr {[rule mcon] / 2.0 + [rule mcon_m1]}]
+}
+
+# Vertical metal1 stub
+proc layout::m1_stub {x y1 y2} {
+    set half [stub_half]
+    m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Metal1 over an mcon row
+proc layout::m1_over_mcon {x1 y1 x2 y2 direction} {
+    set side [rule mcon_m1]
+    set end [rule mcon_m1_end]
+    if {$direction eq "horizontal"} {
+        m1 [expr {$x1 - $end}] [expr {$y1 - $side}] [expr {$x2 + $end}] [expr {$y2 + $side}]
+    } else {
+        m1 [expr {$x1 - $side}] [expr {$y1 - $end}] [expr {$x2 + $side}] [expr {$y2 + $end}]
+    }
+}
+
+# Via1 metal1 pad half sizes
+proc layout::via1_m1_half {} {
+    return [list [expr {[rule via1] / 2.0}] [expr {[rule via1] / 2.0 + [rule via1_end]}]]
+}
+
+proc layout::via1 {x y} {
+    set half [expr {[rule via1] / 2.0}]
+    set end [rule via1_end]
+    set x [on_grid $x]
+    set y [on_grid $y]
+    cut via1 $x $y $half $half
+    lassign [via1_m1_half] via_half_x via_half_y
+    m1 [expr {$x - $via_half_x}] [expr {$y - $via_half_y}] [expr {$x + $via_half_x}] [expr {$y + $via_half_y}]
+    rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
+}
+
+# Via2 from track to column
+proc layout::via2 {x y} {
+    set half [expr {[rule via2] / 2.0}]
+    set end [rule via2_m2_end]
+    set side [rule via2_m3]
+    set side_end [rule via2_m3_end]
+    set x [on_grid $x]
+    set y [on_grid $y]
+    cut via2 $x $y $half $half
+    rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
+    rectangle m3 [expr {$x - $half - $side}] [expr {$y - $half - $side_end}] [expr {$x + $half + $side}] [expr {$y + $half + $side_end}]
+}
+
+proc layout::column_half {} {
+    return [expr {max([rule via2] / 2.0 + [rule via2_m3], [rule m3_width] / 2.0)}]
+}
+
+# Track half height and end
+proc layout::track_half {} {
+    return [expr {max([rule via1], [rule via2], [rule m2_width]) / 2.0}]
+}
+
+proc layout::track_end {} {
+    return [expr {max([rule via1] / 2.0 + [rule via1_end], [rule via2] / 2.0 + [rule via2_m2_end])}]
+}
+
+# Track pitch
+# Via1 pads on neighbouring tracks keep the metal1 spacing too, which sets the pitch on sky130.
+proc layout::track_pitch {} {
+    lassign [via1_m1_half] via_half_x via_half_y
+    return [grid_up [expr {max(2 * [track_half] + [rule m2_space], 2 * $via_half_y + [rule m1_space])}]]
+}
+
+# Channel edge to first track
+proc layout::track_inset {} {
+    lassign [via1_m1_half] via_half_x via_half_y
+    return [grid_up [expr {max($via_half_y + [rule m1_space], [track_half])}]]
+}
+
+proc layout::label_on {text role x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $text c [layer $role]
+}
+
+# ------------------------------------------------------------------------------------------------ DEVICES
+
+# Device segment
+# One call of the kit's generator. strips holds the net of each source or drain column from the left, groups
+# holds {first last net} for the gate fingers, and gates is the side of the gate contacts (up or down).
+proc layout::segment {name model w l nf strips groups gates} {
+    if {[llength $strips] != $nf + 1} {
+        error "device $name: $nf fingers need [expr {$nf + 1}] strips"
+    }
+    return [dict create name $name model $model w $w l $l nf $nf strips $strips groups $groups gates $gates x 0 y 0]
+}
+
+# Right-half mirror of a segment
+proc layout::mirrored {segment name} {
+    variable mirror
+    set nf [dict get $segment nf]
+    set groups {}
+    foreach group [dict get $segment groups] {
+        lassign $group first last net
+        lappend groups [list [expr {$nf - 1 - $last}] [expr {$nf - 1 - $first}] [string map $mirror $net]]
+    }
+    dict set segment name $name
+    dict set segment flip 1
+    dict set segment strips [string map $mirror [lreverse [dict get $segment strips]]]
+    dict set segment groups [lsort -integer -index 0 $groups]
+    return $segment
+}
+
+# Measured device
+# The kit's generator rounds its finger pitch and centres its bounding box, gate contacts included, so we draw each
+# distinct device once in a cell of its own and measure it rather than predict it. Positions are relative to the
+# centre of the source and drain contacts.
+proc layout::shape {segment} {
+    variable shapes
+    set model [dict get $segment model]
+    set up [expr {[dict get $segment gates] eq "up"}]
+    set key [list $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up]
+    if {![dict exists $shapes $key]} {
+        dict set shapes $key [draw_device $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up]
+    }
+    set shape [dict get $shapes $key]
+    if {[dict exists $segment flip] && [dict get $segment flip]} {
+        set shape [flipped $shape]
+    }
+    return $shape
+}
+
+# Measured device, mirrored
+proc layout::flipped {shape} {
+    set nf [llength [dict get $shape fingers]]
+    dict set shape strips [lmap x [lreverse [dict get $shape strips]] {expr {-$x}}]
+    dict set shape fingers [lmap finger [lreverse [dict get $shape fingers]] {list [expr {-[lindex $finger 1]}] [expr {-[lindex $finger 0]}]}]
+    dict set shape contacts [lmap i [lreverse [dict get $shape contacts]] {expr {$nf - 1 - $i}}]
+    dict set shape pads [lmap x [lreverse [dict get $shape pads]] {expr {-$x}}]
+    set x1 [dict get $shape x1]
+    dict set shape x1 [expr {-[dict get $shape x2]}]
+    dict set shape x2 [expr {-$x1}]
+    dict set shape flip 1
+    return $shape
+}
+
+# Bounding box of layers in a window
+proc layout::measure {types x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    select clear
+    select area [join $types ,]
+    set unit [cif scale out]
+    set found [lmap value [select bbox] {expr {$value * $unit}}]
+    select clear
+    lassign $found left bottom right top
+    # Magic gives a box outside the window when nothing is there
+    if {$left < $x1 - 1e-6 || $right > $x2 + 1e-6 || $bottom < $y1 - 1e-6 || $top > $y2 + 1e-6 || $right <= $left} {
+        return {}
+    }
+    return $found
+}
+
+proc layout::draw_device {model w l nf up} {
+    variable generators
+    variable draft
+    variable top
+    variable shapes
+    set kit_namespace [dict get $generators namespace]
+    set generator [dict get $generators $model]
+    set parameters [dict merge [${kit_namespace}::${generator}_defaults] [dict create \
+        w $w l $l nf $nf m 1 guard 0 topc $up botc [expr {!$up}] viasrc 100 viadrn 100 viagate 0 full_metal 0]]
+    set name "${top}_dev[dict size $shapes]"
+    cellname create $name
+    load $name
+    ${kit_namespace}::${generator}_draw $parameters
+    set far [expr {$nf * ($l + 1.0) + $w + 5.0}]
+    set contacts [layer diff_contact]
+    lassign [measure $contacts -$far -$far $far $far] contacts_left contacts_bottom contacts_right contacts_top
+    set contact_half [expr {[rule contact] / 2.0}]
+    set first [expr {$contacts_left + $contact_half}]
+    set last [expr {$contacts_right - $contact_half}]
+    set pitch [expr {($last - $first) / $nf}]
+    set ref_x [expr {($contacts_left + $contacts_right) / 2.0}]
+    set ref_y [expr {($contacts_bottom + $contacts_top) / 2.0}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [on_grid [expr {$first + $i * $pitch - $ref_x}]]
+    }
+    lassign [measure [layer diffusion] -$far -$far $far $far] diffusion_left diffusion_bottom diffusion_right diffusion_top
+    set sign [expr {$up ? 1 : -1}]
+    set fingers {}
+    set contacts {}
+    set pads {}
+    set pad_y ""
+    set pad_w ""
+    set edge [expr {$up ? $diffusion_top : $diffusion_bottom}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set mid [expr {$first + ($i + 0.5) * $pitch}]
+        set half [expr {$l / 2.0 + 0.1}]
+        lassign [measure [layer gate] [expr {$mid - $half}] [expr {$ref_y - 0.05}] [expr {$mid + $half}] [expr {$ref_y + 0.05}]] gate_left - gate_right -
+        lappend fingers [list [on_grid [expr {$gate_left - $ref_x}]] [on_grid [expr {$gate_right - $ref_x}]]]
+        set found [measure [layer poly_contact] [expr {$mid - $half}] [expr {min($edge, $edge + $sign * 1.5)}] \
+            [expr {$mid + $half}] [expr {max($edge, $edge + $sign * 1.5)}]]
+        if {[llength $found]} {
+            lassign $found contact_left contact_bottom contact_right contact_top
+            lappend contacts $i
+            lappend pads [on_grid [expr {($contact_left + $contact_right) / 2.0 - $ref_x}]]
+            set pad_y [on_grid [expr {($contact_bottom + $contact_top) / 2.0 - $ref_y}]]
+            set pad_w [expr {$contact_right - $contact_left}]
+        }
+    }
+    if {![llength $contacts]} {
+        error "the kit's generator drew $model w $w l $l nf $nf with no gate contact on the [expr {$up ? "top" : "bottom"}]"
+    }
+    load $draft
+    return [dict create cell $name ref [list $ref_x $ref_y] strips $strips strip_y [list [expr {$contacts_bottom - $ref_y}] [expr {$contacts_top - $ref_y}]] \
+        fingers $fingers contacts $contacts pads $pads pad_y $pad_y pad_w $pad_w \
+        x1 [on_grid [expr {$diffusion_left - $ref_x}]] x2 [on_grid [expr {$diffusion_right - $ref_x}]] y1 [expr {$diffusion_bottom - $ref_y}] y2 [expr {$diffusion_top - $ref_y}] \
+        pitch $pitch sign $sign]
+}
+
+# Gate group contact row
+proc layout::gate_bar {segment shape group} {
+    lassign $group first last net
+    set positions {}
+    foreach i [dict get $shape contacts] x [dict get $shape pads] {
+        if {$i >= $first && $i <= $last} {
+            lappend positions $x
+        }
+    }
+    if {![llength $positions]} {
+        error "device [dict get $segment name]: gate fingers $first to $last have no contact on the [dict get $segment gates] side"
+    }
+    return [list [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions] [dict get $shape pad_y] $positions]
+}
+
+# Device instance
+proc layout::place_device {segment} {
+    set shape [shape $segment]
+    lassign [dict get $shape ref] ref_x ref_y
+    box values 0 0 0 0
+    if {[dict exists $shape flip]} {
+        getcell [dict get $shape cell] h child 0 0 parent [on_grid [expr {[dict get $segment x] + $ref_x}]]um \
+            [on_grid [expr {[dict get $segment y] - $ref_y}]]um
+    } else {
+        getcell [dict get $shape cell] child 0 0 parent [on_grid [expr {[dict get $segment x] - $ref_x}]]um \
+            [on_grid [expr {[dict get $segment y] - $ref_y}]]um
+    }
+}
+
+# Gate groups joined
+proc layout::draw_gates {segment} {
+    set shape [shape $segment]
+    set x0 [dict get $segment x]
+    set y0 [dict get $segment y]
+    set sign [dict get $shape sign]
+    set pad_y [dict get $shape pad_y]
+    set pad_half_y [expr {[rule contact] / 2.0 + [rule contact_poly]}]
+    set edge [dict get $shape [expr {$sign > 0 ? "y2" : "y1"}]]
+    # Spacing between gate groups
+    set previous ""
+    foreach group [dict get $segment groups] {
+        set extents [group_extents $shape $group]
+        if {$previous ne ""} {
+            foreach {kind space} [list poly poly_space li li_space m1 m1_space] {
+                set gap [expr {[lindex [dict get $extents $kind] 0] - [lindex [dict get $previous $kind] 1]}]
+                if {$gap < [rule $space] - 1e-6} {
+                    error "device [dict get $segment name]: the $kind joining neighbouring gate groups would be [format %.3f $gap] um apart, under [rule $space] um"
+                }
+            }
+        }
+        set previous $extents
+    }
+    foreach group [dict get $segment groups] {
+        lassign $group first last net
+        lassign [gate_bar $segment $shape $group] bar_left bar_right pad_y positions
+        if {$last > $first} {
+            # Poly across finger ends
+            lassign [dict get [group_extents $shape $group] poly] left right
+            set gap [expr {min($sign * ($pad_y - $edge) - $pad_half_y, [rule gate_extension] - [rule gate_overlap])}]
+            if {$gap < [rule poly_diff_space] - 1e-9} {
+                error "device [dict get $segment name]: no room for the gate poly beside the diffusion"
+            }
+            rectangle poly [expr {$x0 + $left}] [expr {$y0 + $edge + $sign * $gap}] \
+                [expr {$x0 + $right}] [expr {$y0 + $pad_y + $sign * $pad_half_y}]
+        }
+        set half_li [expr {[rule contact] / 2.0}]
+        if {[llength $positions] > 1} {
+            set li_half_x [expr {[dict get $shape pad_w] / 2.0 + [rule contact_li]}]
+            rectangle li [expr {$x0 + $bar_left - $li_half_x}] [expr {$y0 + $pad_y - $half_li}] \
+                [expr {$x0 + $bar_right + $li_half_x}] [expr {$y0 + $pad_y + $half_li}]
+        }
+        set half [expr {[rule mcon] / 2.0}]
+        foreach x $positions {
+            cut mcon [expr {$x0 + $x}] [expr {$y0 + $pad_y}] $half $half
+        }
+        m1_over_mcon [expr {$x0 + $bar_left - $half}] [expr {$y0 + $pad_y - $half}] [expr {$x0 + $bar_right + $half}] [expr {$y0 + $pad_y + $half}] horizontal
+    }
+}
+
+# Gate group extents
+proc layout::group_extents {shape group} {
+    lassign $group first last net
+    set pad_half_x [expr {[dict get $shape pad_w] / 2.0 + [rule contact_poly]}]
+    set li_half_x [expr {[dict get $shape pad_w] / 2.0 + [rule contact_li]}]
+    set m1_half_x [expr {[rule mcon] / 2.0 + [rule mcon_m1_end]}]
+    set left 1e9
+    set right -1e9
+    for {set i $first} {$i <= $last} {incr i} {
+        lassign [lindex [dict get $shape fingers] $i] finger_left finger_right
+        set left [expr {min($left, $finger_left)}]
+        set right [expr {max($right, $finger_right)}]
+    }
+    set positions {}
+    foreach i [dict get $shape contacts] x [dict get $shape pads] {
+        if {$i >= $first && $i <= $last} { lappend positions $x }
+    }
+    set contact_left [tcl::mathfunc::min {*}$positions]
+    set contact_right [tcl::mathfunc::max {*}$positions]
+    return [dict create poly [list [expr {min($left, $contact_left - $pad_half_x)}] [expr {max($right, $contact_right + $pad_half_x)}]] \
+        li [list [expr {$contact_left - $li_half_x}] [expr {$contact_right + $li_half_x}]] m1 [list [expr {$contact_left - $m1_half_x}] [expr {$contact_right + $m1_half_x}]]]
+}
+
+# Source and drain pins
+proc layout::strip_pins {segment} {
+    set shape [shape $segment]
+    set sign [expr {-[dict get $shape sign]}]
+    set pins {}
+    set y [lindex [dict get $shape strip_y] [expr {$sign > 0 ? 1 : 0}]]
+    foreach x [dict get $shape strips] net [dict get $segment strips] {
+        lappend pins [dict create net $net kind strip x [expr {[dict get $segment x] + $x}] \
+            y [expr {[dict get $segment y] + $y - $sign * [rule contact] / 2.0}] device [dict get $segment name]]
+    }
+    return $pins
+}
+
+# ------------------------------------------------------------------------------------------------ ROWS
+
+proc layout::device {name} {
+    variable sizes
+    return [dict get $sizes devices $name]
+}
+
+# Sources at even columns
+# The schematic's junction areas assume sources at the ends and drains between fingers.
+proc layout::source_drain {nf source drain} {
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$i % 2 ? $drain : $source}]
+    }
+    return $strips
+}
+
+# Mirrored row, left half from the axis out
+proc layout::mirror_row {left gates} {
+    set gap [margin device_gap]
+    set x [expr {-[margin centre_gap] / 2.0}]
+    set row {}
+    set previous ""
+    foreach segment $left {
+        dict set segment gates $gates
+        set shape [shape $segment]
+        if {$previous ne "" && $previous ne [dict get $segment model]} {
+            set x [expr {$x - max($gap, [rule vt_space])}]
+        } elseif {$previous ne ""} {
+            set x [expr {$x - $gap}]
+        }
+        dict set segment x [on_grid [expr {$x - [dict get $shape x2]}]]
+        set x [expr {[dict get $segment x] + [dict get $shape x1]}]
+        set previous [dict get $segment model]
+        set right [mirrored $segment [string map {_L _R} [dict get $segment name]]]
+        dict set right x [on_grid [expr {-[dict get $segment x]}]]
+        lappend row $segment $right
+    }
+    return $row
+}
+
+proc layout::tail_row {} {
+    set tail [device tail]
+    set nf [expr {[dict get $tail fingers] * [dict get $tail units] / 2}]
+    set half [segment TAIL_L [dict get $tail model] [dict get $tail w] [dict get $tail l] $nf \
+        [source_drain $nf VSS TAIL] [list [list 0 [expr {$nf - 1}] CLK]] down]
+    return [mirror_row [list $half] down]
+}
+
+# Input row unit order, left half
+# The right half mirrors the left, so the gate-area centroid of every kind of unit lies on the axis.
+proc layout::input_order {} {
+    set inputs [expr {[dict get [device input] units] / 2}]
+    set boosts [expr {[dict get [device boost] units] / 2}]
+    set pairs {}
+    set count [expr {$inputs + $boosts}]
+    set placed 0
+    for {set i 0} {$i < $count} {incr i} {
+        # Boost pairs spread evenly
+        if {$placed < $boosts && ($i + 1) * $boosts >= ($placed + 0.5) * $count} {
+            lappend pairs BOOSTP BOOSTN
+            incr placed
+        } else {
+            lappend pairs INP INN
+        }
+    }
+    if {[llength [lsearch -all $pairs BOOSTP]] != $boosts || [llength [lsearch -all $pairs INP]] != $inputs} {
+        error "input row: the unit order lost units"
+    }
+    return $pairs
+}
+
+proc layout::input_row {} {
+    variable boost_gates
+    variable order
+    set input [device input]
+    set unit_fingers [dict get $input fingers]
+    if {$unit_fingers % 2} {
+        error "input units need an even count of fingers, to share their sources"
+    }
+    set half [input_order]
+    set order [concat $half [lreverse $half]]
+    set drains {INP DP INN DN BOOSTP DP BOOSTN DN}
+    set gates [list INP INP INN INN BOOSTP [lindex $boost_gates 0] BOOSTN [lindex $boost_gates 1]]
+    set strips {}
+    set groups {}
+    set i 0
+    foreach unit $order {
+        for {set j 0} {$j < $unit_fingers} {incr j} {
+            lappend strips [expr {$j % 2 ? [dict get $drains $unit] : "TAIL"}]
+        }
+        lappend groups [list $i [expr {$i + $unit_fingers - 1}] [dict get $gates $unit]]
+        incr i $unit_fingers
+    }
+    lappend strips TAIL
+    set model [dict get $input model]
+    set w [dict get $input w]
+    set l [dict get $input l]
+    set row [segment INPUT_ROW $model $w $l $i $strips $groups up]
+    set shape [shape $row]
+    # Dummies on VSS
+    set dummy [segment DUMMY_L $model $w $l 1 {VSS VSS} {{0 0 VSS}} up]
+    set dummy_shape [shape $dummy]
+    dict set dummy x [on_grid [expr {[dict get $shape x1] - [margin device_gap] - [dict get $dummy_shape x2]}]]
+    set right [mirrored $dummy DUMMY_R]
+    dict set right x [on_grid [expr {-[dict get $dummy x]}]]
+    return [list $row $dummy $right]
+}
+
+# Input row centroids
+proc layout::centroids {row} {
+    variable order
+    set shape [shape $row]
+    set unit_fingers [dict get [device input] fingers]
+    set fingers [dict get $shape fingers]
+    set sums {}
+    set i 0
+    foreach unit $order {
+        set x 0.0
+        for {set j 0} {$j < $unit_fingers} {incr j} {
+            lassign [lindex $fingers [expr {$i + $j}]] finger_left finger_right
+            set x [expr {$x + ($finger_left + $finger_right) / 2.0}]
+        }
+        dict lappend sums $unit [expr {[dict get $row x] + $x / $unit_fingers}]
+        incr i $unit_fingers
+    }
+    set result {}
+    dict for {unit positions} $sums {
+        dict set result $unit [list [expr {[tcl::mathop::+ {*}$positions] / [llength $positions]}] [dict get $row y]]
+    }
+    variable grid
+    foreach {a b} {INP INN BOOSTP BOOSTN} {
+        if {abs([lindex [dict get $result $a] 0] - [lindex [dict get $result $b] 0]) > $grid / 2.0} {
+            error "the gate-area centroids of $a and $b do not coincide: $result"
+        }
+    }
+    return $result
+}
+
+proc layout::latch_row {} {
+    set latch [device latch_n]
+    set inverter [device inverter_n]
+    set nf [dict get $latch fingers]
+    set latch_left [segment LATCHN_L [dict get $latch model] [dict get $latch w] [dict get $latch l] $nf \
+        [source_drain $nf DP LP] [list [list 0 [expr {$nf - 1}] LN]] down]
+    set nf [dict get $inverter fingers]
+    set inverter_left [segment INVN_L [dict get $inverter model] [dict get $inverter w] [dict get $inverter l] $nf \
+        [source_drain $nf VSS OUTP] [list [list 0 [expr {$nf - 1}] LP]] down]
+    return [mirror_row [list $latch_left $inverter_left] down]
+}
+
+proc layout::pmos_row {} {
+    set left {}
+    foreach {name device drain gate} {LATCHP_L latch_p LP LN RESETL_L reset_latch LP CLK INVP_L inverter_p OUTP LP RESETD_L reset_drain DP CLK} {
+        set sizes_of [device $device]
+        set nf [dict get $sizes_of fingers]
+        lappend left [segment $name [dict get $sizes_of model] [dict get $sizes_of w] [dict get $sizes_of l] $nf \
+            [source_drain $nf VDD $drain] [list [list 0 [expr {$nf - 1}] $gate]] down]
+    }
+    return [mirror_row $left down]
+}
+
+# Row extent
+proc layout::extent {row} {
+    set x1 1e9
+    set x2 -1e9
+    foreach segment $row {
+        set shape [shape $segment]
+        set x1 [expr {min($x1, [dict get $segment x] + [dict get $shape x1])}]
+        set x2 [expr {max($x2, [dict get $segment x] + [dict get $shape x2])}]
+    }
+    return [list $x1 $x2]
+}
+
+# Row placed above y
+proc layout::place_row {row_name y} {
+    upvar $row_name row
+    set top -1e9
+    set placed {}
+    set bar [expr {[rule mcon] / 2.0 + [rule mcon_m1]}]
+    foreach segment $row {
+        set shape [shape $segment]
+        if {[dict get $segment gates] eq "down"} {
+            dict set segment y [on_grid [expr {$y + $bar - [dict get $shape pad_y]}]]
+            set up [expr {[dict get $segment y] + max([dict get $shape y2], [lindex [dict get $shape strip_y] 1] + [rule mcon_m1_end])}]
+        } else {
+            dict set segment y [on_grid [expr {$y - min([dict get $shape y1], [lindex [dict get $shape strip_y] 0] - [rule mcon_m1_end])}]]
+            set up [expr {[dict get $segment y] + [dict get $shape pad_y] + $bar}]
+        }
+        set top [expr {max($top, $up)}]
+        lappend placed $segment
+    }
+    set row $placed
+    return $top
+}
+
+# ------------------------------------------------------------------------------------------------ CHANNELS
+
+# Channel wires
+# VSS splits into a left and a right wire, each to its side of the guard ring. VDD goes straight to the n-well tap.
+proc layout::wires {below above} {
+    variable columns
+    variable ring_x
+    set wires {}
+    foreach {pins from} [list $below below $above above] {
+        foreach pin $pins {
+            dict set pin from $from
+            set net [dict get $pin net]
+            if {$net eq "VSS"} {
+                set key [expr {[dict get $pin x] < 0 ? "VSS_L" : "VSS_R"}]
+            } else {
+                set key $net
+            }
+            dict lappend wires $key $pin
+        }
+    }
+    set result {}
+    dict for {key pins} $wires {
+        set net [dict get [lindex $pins 0] net]
+        set positions {}
+        if {$key eq "VSS_L"} { lappend positions [expr {-$ring_x}] }
+        if {$key eq "VSS_R"} { lappend positions $ring_x }
+        if {[dict exists $columns $net]} { lappend positions [dict get $columns $net] }
+        if {$net eq "BOOST_CLK"} { lappend positions [dict get $columns CLK] }
+        set sources [lsort -unique [lmap pin $pins {dict get $pin from}]]
+        lappend result [dict create key $key net $net pins $pins positions $positions from $sources]
+    }
+    return $result
+}
+
+proc layout::net_rank {net} {
+    set order {VSS_L VSS_R VDD TAIL DP DN INP INN CLK BOOST_CLK LP LN OUTP OUTN}
+    set i [lsearch -exact $order $net]
+    return [expr {$i < 0 ? 99 : $i}]
+}
+
+# Wire extent
+proc layout::wire_span {wire places} {
+    set positions [dict get $wire positions]
+    foreach pin [dict get $wire pins] {
+        if {[dict get $pin kind] eq "gate" && ![dict exists $places [dict get $pin id]]} {
+            lappend positions [dict get $pin left] [dict get $pin right]
+        } elseif {[dict get $pin kind] eq "gate"} {
+            lappend positions [dict get $places [dict get $pin id]]
+        } else {
+            lappend positions [dict get $pin x]
+        }
+    }
+    set end [track_end]
+    return [list [expr {[tcl::mathfunc::min {*}$positions] - $end}] [expr {[tcl::mathfunc::max {*}$positions] + $end}]]
+}
+
+# Tracks
+# Wires fed from below lie lowest and those fed from above highest, so that stubs of the two sides seldom overlap.
+proc layout::pack {wires order} {
+    set tracks {}
+    set classes {}
+    foreach wire $wires {
+        if {[dict get $wire net] eq "VDD"} continue
+        set from [dict get $wire from]
+        dict lappend classes [expr {$from eq "below" ? 0 : ($from eq "above" ? 2 : 1)}] $wire
+    }
+    set assignment {}
+    set start 0
+    foreach class {0 1 2} {
+        if {![dict exists $classes $class]} continue
+        set list [dict get $classes $class]
+        if {$class == 1} {
+            set list [lmap key $order {
+                set found {}
+                foreach wire $list { if {[dict get $wire key] eq $key} { set found $wire } }
+                set found
+            }]
+        } else {
+            set list [lsort -command [list apply {{a b} {
+                expr {[layout::net_rank [dict get $a key]] - [layout::net_rank [dict get $b key]]}
+            }}] $list]
+        }
+        set first [llength $tracks]
+        foreach wire $list {
+            lassign [wire_span $wire {}] x1 x2
+            set placed 0
+            for {set t $first} {$t < [llength $tracks]} {incr t} {
+                set fits 1
+                foreach span [lindex $tracks $t] {
+                    lassign $span span_left span_right
+                    if {$x1 < $span_right + [rule m2_space] && $span_left < $x2 + [rule m2_space]} { set fits 0 }
+                }
+                if {$fits} {
+                    lset tracks $t [concat [lindex $tracks $t] [list [list $x1 $x2]]]
+                    dict set assignment [dict get $wire key] $t
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                lappend tracks [list [list $x1 $x2]]
+                dict set assignment [dict get $wire key] [expr {[llength $tracks] - 1}]
+            }
+        }
+    }
+    return [list [llength $tracks] $assignment]
+}
+
+proc layout::permutations {list} {
+    if {[llength $list] <= 1} { return [list $list] }
+    set result {}
+    foreach item $list {
+        set rest [lsearch -all -inline -not -exact $list $item]
+        foreach tail [permutations $rest] {
+            lappend result [concat [list $item] $tail]
+        }
+    }
+    return $result
+}
+
+# Stub box
+proc layout::stub_box {x from track_y y_bottom y_top} {
+    lassign [via1_m1_half] via_half_x via_half_y
+    if {$from eq "below"} {
+        return [list [expr {$x - $via_half_x}] $y_bottom [expr {$x + $via_half_x}] [expr {$track_y + $via_half_y}]]
+    }
+    return [list [expr {$x - $via_half_x}] [expr {$track_y - $via_half_y}] [expr {$x + $via_half_x}] $y_top]
+}
+
+proc layout::too_close {a b} {
+    lassign $a a_left a_bottom a_right a_top
+    lassign $b b_left b_bottom b_right b_top
+    set space [rule m1_space]
+    return [expr {$a_left < $b_right + $space - 1e-9 && $b_left < $a_right + $space - 1e-9 && $a_bottom < $b_top + $space - 1e-9 && $b_bottom < $a_top + $space - 1e-9}]
+}
+
+# Channel routing
+proc layout::route {name below above y_bottom} {
+    set id 0
+    set fixed {}
+    foreach listvar {below above} {
+        set list {}
+        foreach pin [set $listvar] {
+            dict set pin id [incr id]
+            lappend list $pin
+        }
+        set $listvar $list
+    }
+    set pins {}
+    foreach pin [concat $below $above] {
+        dict set pins [dict get $pin id] $pin
+    }
+    set wires [wires $below $above]
+    set both {}
+    foreach wire $wires {
+        if {[llength [dict get $wire from]] == 2} { lappend both [dict get $wire key] }
+    }
+    set both [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] $both]
+    set pitch [track_pitch]
+    set inset [track_inset]
+    set failures {}
+    foreach order [lrange [permutations $both] 0 23] {
+        lassign [pack $wires $order] count assignment
+        set levels {}
+        for {set t 0} {$t < $count} {incr t} {
+            lappend levels [expr {$y_bottom + $inset + $t * $pitch}]
+        }
+        set y_top [expr {$y_bottom + 2 * $inset + max(0, $count - 1) * $pitch}]
+        set boxes {}
+        set stubs {}
+        set places {}
+        set trouble {}
+        # Pins with their tracks
+        set waiting {}
+        foreach wire $wires {
+            if {[dict get $wire net] eq "VDD"} {
+                set track_y [expr {$y_top + 1.0}]
+            } else {
+                set track_y [lindex $levels [dict get $assignment [dict get $wire key]]]
+            }
+            foreach pin [dict get $wire pins] {
+                lappend waiting [dict merge $pin [dict create track_y $track_y]]
+            }
+        }
+        # Source and drain stubs
+        foreach pin $waiting {
+            if {[dict get $pin kind] ne "strip"} continue
+            set x [dict get $pin x]
+            if {![clear $boxes [dict get $pin net] [pin_box $pin $x $y_bottom $y_top]]} {
+                lappend trouble "[dict get $pin net] of [dict get $pin device] at x [format %.3f $x]"
+            }
+            lappend boxes [list [dict get $pin net] [pin_box $pin $x $y_bottom $y_top]]
+            dict set places [dict get $pin id] $x
+            lappend stubs [list [dict get $pin net] $x [dict get $pin from] [dict get $pin track_y] [dict get $pin id]]
+        }
+        # Gate stubs, mirrored pairs together
+        set gates [lsearch -all -inline -index 1 -exact [lmap pin $waiting {list $pin [dict get $pin kind]}] gate]
+        set gates [lmap item $gates {lindex $item 0}]
+        foreach pin $gates {
+            if {[dict exists $places [dict get $pin id]]} continue
+            set partner ""
+            foreach other $gates {
+                if {[dict get $other id] != [dict get $pin id] && ![dict exists $places [dict get $other id]] && [mirror_of $pin $other]} {
+                    set partner $other
+                    break
+                }
+            }
+            set chosen ""
+            set together 0
+            foreach x [candidates $pin] {
+                set box [pin_box $pin $x $y_bottom $y_top]
+                if {![clear $boxes [dict get $pin net] $box]} continue
+                if {$partner ne ""} {
+                    set mate [pin_box $partner [expr {-$x}] $y_bottom $y_top]
+                    if {[clear $boxes [dict get $partner net] $mate] && [clear [list [list [dict get $pin net] $box]] [dict get $partner net] $mate]} {
+                        set chosen $x
+                        set together 1
+                        break
+                    }
+                    if {$chosen eq ""} { set chosen $x }
+                } else {
+                    set chosen $x
+                    break
+                }
+            }
+            if {$chosen eq ""} {
+                lappend trouble "[dict get $pin net] of [dict get $pin device] at x [format %.3f [dict get $pin x]]"
+                set chosen [lindex [candidates $pin] 0]
+            }
+            set placing [list $pin $chosen]
+            if {$together} { lappend placing $partner [expr {-$chosen}] }
+            foreach {one x} $placing {
+                lappend boxes [list [dict get $one net] [pin_box $one $x $y_bottom $y_top]]
+                dict set places [dict get $one id] $x
+                lappend stubs [list [dict get $one net] $x [dict get $one from] [dict get $one track_y] [dict get $one id]]
+            }
+        }
+        if {![llength $trouble]} {
+            return [dict create name $name wires $wires assignment $assignment levels $levels y_bottom $y_bottom y_top $y_top \
+                stubs $stubs places $places pins $pins first_above [expr {[llength $below] + 1}]]
+        }
+        lappend failures "order {$order}: [join $trouble {; }]"
+    }
+    error "channel $name: the metal1 stubs of different nets come too close whatever the track order: [join $failures { / }]"
+}
+
+proc layout::pin_box {pin x y_bottom y_top} {
+    return [stub_box $x [dict get $pin from] [dict get $pin track_y] $y_bottom $y_top]
+}
+
+# Spacing to other nets' stubs
+proc layout::clear {boxes net box} {
+    foreach other $boxes {
+        lassign $other other_net other_box
+        if {$other_net ne $net && [too_close $box $other_box]} { return 0 }
+    }
+    return 1
+}
+
+# Mirror-image gate pins
+proc layout::mirror_of {a b} {
+    variable mirror
+    if {[dict get $b net] ni [list [dict get $a net] [string map $mirror [dict get $a net]]]} { return 0 }
+    if {[dict get $a from] ne [dict get $b from]} { return 0 }
+    return [expr {abs([dict get $a left] + [dict get $b right]) < 0.011 && abs([dict get $a right] + [dict get $b left]) < 0.011}]
+}
+
+# Gate stub places along the bar
+proc layout::candidates {pin} {
+    variable grid
+    set left [dict get $pin left]
+    set right [dict get $pin right]
+    set middle [on_grid [expr {($left + $right) / 2.0}]]
+    set step [expr {10 * $grid}]
+    set out [expr {$middle < 0 ? -1 : 1}]
+    set result [list $middle]
+    for {set k 1} {$k * $step <= ($right - $left) / 2.0 + 1e-9} {incr k} {
+        foreach direction [list $out [expr {-$out}]] {
+            set x [expr {$middle + $direction * $k * $step}]
+            if {$x >= $left - 1e-9 && $x <= $right + 1e-9} { lappend result [on_grid $x] }
+        }
+    }
+    return $result
+}
+
+# Channel drawing
+proc layout::draw_channel {plan} {
+    variable columns
+    variable ring_x
+    variable ntap_y
+    set half [track_half]
+    # Close stubs of one net share their pads
+    # Two via1 pads closer than the metal1 spacing become one bar, and its via1s keep the via spacing.
+    set groups {}
+    foreach stub [dict get $plan stubs] {
+        lassign $stub net x from track_y id
+        set pin_y [dict get $plan pins $id y]
+        if {$net eq "VDD"} {
+            m1_stub $x $pin_y $ntap_y
+            continue
+        }
+        m1_stub $x $pin_y $track_y
+        dict lappend groups [list $net $track_y] $x
+    }
+    lassign [via1_m1_half] via_half_x via_half_y
+    set join [expr {2 * $via_half_x + [rule m1_space]}]
+    set via_pitch [expr {[rule via1] + [rule via1_space]}]
+    dict for {key positions} $groups {
+        lassign $key net track_y
+        set last ""
+        set previous ""
+        foreach x [lsort -real -unique $positions] {
+            if {$previous ne "" && $x - $previous < $join - 1e-9} {
+                m1 [expr {$previous - $via_half_x}] [expr {$track_y - $via_half_y}] [expr {$x + $via_half_x}] [expr {$track_y + $via_half_y}]
+            }
+            if {$last eq "" || $x - $last >= $via_pitch - 1e-9} {
+                via1 $x $track_y
+                set last $x
+            }
+            set previous $x
+        }
+    }
+    set spans {}
+    foreach wire [dict get $plan wires] {
+        if {[dict get $wire net] eq "VDD"} continue
+        set y [lindex [dict get $plan levels] [dict get $plan assignment [dict get $wire key]]]
+        lassign [wire_span $wire [dict get $plan places]] x1 x2
+        rectangle m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        set net [dict get $wire net]
+        if {[dict exists $columns $net]} {
+            via2 [dict get $columns $net] $y
+        }
+        foreach x [dict get $wire positions] {
+            if {abs(abs($x) - $ring_x) < 1e-6} {
+                via1 $x $y
+            }
+        }
+        dict set spans [dict get $wire key] [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+    }
+    return $spans
+}
+
+# ------------------------------------------------------------------------------------------------ WELLS AND TAPS
+
+# GUARD RING
+proc layout::guard_ring {x1 y1 x2 y2} {
+    variable ring_width
+    set g $ring_width
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $g}] h] [list $x1 [expr {$y2 - $g}] $x2 $y2 h] \
+        [list $x1 $y1 [expr {$x1 + $g}] $y2 v] [list [expr {$x2 - $g}] $y1 $x2 $y2 v]]
+    set half [expr {[rule contact] / 2.0}]
+    set end [expr {$g + [rule tap_contact_end]}]
+    foreach side $sides {
+        lassign $side left bottom right top direction
+        set middle_x [expr {($left + $right) / 2.0}]
+        set middle_y [expr {($bottom + $top) / 2.0}]
+        # Contact rows clear of corners
+        if {$direction eq "h"} {
+            set cut [list [expr {$left + $end}] [expr {$middle_y - $half}] [expr {$right - $end}] [expr {$middle_y + $half}]]
+        } else {
+            set cut [list [expr {$middle_x - $half}] [expr {$bottom + $end}] [expr {$middle_x + $half}] [expr {$top - $end}]]
+        }
+        rectangle ptap_contact {*}$cut
+        rectangle mcon {*}$cut
+    }
+    foreach side $sides {
+        lassign $side left bottom right top
+        rectangle ptap $left $bottom $right $top
+        rectangle li $left $bottom $right $top
+        m1 $left $bottom $right $top
+    }
+}
+
+# N-well tap
+proc layout::well_tap {x1 y1 x2 y2} {
+    set half [expr {[rule contact] / 2.0}]
+    set middle_y [expr {($y1 + $y2) / 2.0}]
+    set end [rule tap_contact_end]
+    set cut [list [expr {$x1 + $end}] [expr {$middle_y - $half}] [expr {$x2 - $end}] [expr {$middle_y + $half}]]
+    rectangle ntap_contact {*}$cut
+    rectangle mcon {*}$cut
+    rectangle ntap $x1 $y1 $x2 $y2
+    rectangle li $x1 $y1 $x2 $y2
+    m1 $x1 $y1 $x2 $y2
+}
+
+# ------------------------------------------------------------------------------------------------ CELL
+
+# Metal3 columns
+proc layout::assign_columns {channel_nets} {
+    variable mirror
+    set seen {}
+    dict for {channel nets} $channel_nets {
+        foreach net $nets {
+            if {$net in {VSS VDD BOOST_CLK}} continue
+            dict lappend seen $net $channel
+        }
+    }
+    set pitch [expr {2 * [column_half] + [rule m3_space] + [margin column_gap]}]
+    set columns {}
+    set k 0
+    foreach net [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] [dict keys $seen]] {
+        if {[llength [lsort -unique [dict get $seen $net]]] < 2 || [dict exists $columns $net]} continue
+        set other [string map $mirror $net]
+        if {$other eq $net} {
+            if {[dict exists $columns AXIS]} {
+                error "more than one net would need a metal3 column on the axis"
+            }
+            dict set columns $net 0.0
+            dict set columns AXIS 1
+        } else {
+            incr k
+            set left [expr {[lsearch -exact {DP LP OUTP INP} $net] >= 0 ? $net : $other}]
+            dict set columns $left [on_grid [expr {-$k * $pitch}]]
+            dict set columns [string map $mirror $left] [on_grid [expr {$k * $pitch}]]
+        }
+    }
+    return [dict remove $columns AXIS]
+}
+
+proc layout::build {gds_path} {
+    variable top
+    variable draft
+    variable shapes {}
+    variable columns
+    variable ring_x
+    variable ring_width
+    variable ntap_y
+
+    set draft ${top}_draft
+    cellname create $draft
+    load $draft
+
+    # FLOORPLAN IN X
+    set rows [dict create tail [tail_row] input [input_row] latch [latch_row] pmos [pmos_row]]
+    # Row sides facing each channel
+    set channels {
+        channel0 {{} {tail down}}
+        channel1 {{tail up} {input down}}
+        channel2 {{input up} {latch down}}
+        channel3 {{latch up} {pmos down}}
+        channel4 {{pmos up} {}}
+    }
+    set x2 0
+    dict for {name row} $rows {
+        lassign [extent $row] row_left row_right
+        set x2 [expr {max($x2, -$row_left, $row_right)}]
+    }
+    lassign [extent [dict get $rows pmos]] pmos_left pmos_right
+    set well_x [expr {max(-$pmos_left, $pmos_right) + [rule nwell_pdiff]}]
+    set ring_inner [grid_up [expr {max($x2 + [margin ring_gap], $well_x + [rule nwell_ptap] + [margin ring_gap])}]]
+    set ring_x [expr {$ring_inner + $ring_width / 2.0}]
+
+    # Nets of each channel
+    set channel_nets {}
+    dict for {channel sides} $channels {
+        set nets {}
+        foreach side $sides {
+            if {![llength $side]} continue
+            lassign $side rowname facing
+            foreach segment [dict get $rows $rowname] {
+                if {[dict get $segment gates] eq $facing} {
+                    foreach group [dict get $segment groups] { lappend nets [lindex $group 2] }
+                } else {
+                    lappend nets {*}[dict get $segment strips]
+                }
+            }
+        }
+        dict set channel_nets $channel [lsort -unique $nets]
+    }
+    set columns [assign_columns $channel_nets]
+
+    # FLOORPLAN IN Y, CHANNEL BY CHANNEL
+    set y $ring_width
+    set plans {}
+    set below {}
+    foreach {channel sides} $channels {
+        lassign $sides lower upper
+        # Row above at y 0, only x matters
+        set above {}
+        if {[llength $upper]} {
+            lassign $upper rowname facing
+            set row [dict get $rows $rowname]
+            set shifted {}
+            foreach segment $row {
+                dict set segment y 0
+                lappend shifted $segment
+            }
+            set above [pins_of $shifted $facing]
+        }
+        set plan [route $channel $below $above $y]
+        set y [dict get $plan y_top]
+        if {[llength $upper]} {
+            set row [dict get $rows $rowname]
+            set y_next [place_row row $y]
+            dict set rows $rowname $row
+            # Row above placed
+            set id [dict get $plan first_above]
+            foreach pin [pins_of $row $facing] {
+                dict set pin id $id
+                dict set plan pins $id $pin
+                incr id
+            }
+            if {$rowname eq "input"} {
+                variable centroid_report [centroids [lindex $row 0]]
+            }
+            set below [pins_of $row [expr {$facing eq "down" ? "up" : "down"}]]
+            set y $y_next
+        }
+        lappend plans $plan
+        if {[info exists ::env(LAYOUT_DEBUG)]} {
+            puts "CHANNEL $channel y [format %.3f [dict get $plan y_bottom]] to [format %.3f [dict get $plan y_top]], tracks [dict get $plan assignment]"
+            foreach stub [dict get $plan stubs] { puts "  stub $stub" }
+        }
+    }
+
+    # N-WELL AND ITS TAP
+    set tap_y1 $y
+    set tap_y2 [expr {$tap_y1 + [rule tap_width]}]
+    set ntap_y [expr {($tap_y1 + $tap_y2) / 2.0}]
+    set pmos [dict get $rows pmos]
+    set pbottom 1e9
+    foreach segment $pmos {
+        # Generator's own n-well reaches the gate contacts
+        set shape [shape $segment]
+        set pbottom [expr {min($pbottom, [dict get $segment y] + [dict get $shape pad_y] - [rule contact] / 2.0 - [rule contact_poly])}]
+    }
+    set well_y1 [expr {$pbottom - [rule nwell_pdiff]}]
+    set well_y2 [expr {$tap_y2 + [rule nwell_ntap]}]
+    set tap_x [expr {$well_x - [rule nwell_ntap]}]
+    well_tap [expr {-$tap_x}] $tap_y1 $tap_x $tap_y2
+    rectangle nwell [expr {-$well_x}] $well_y1 $well_x $well_y2
+    set latch_top -1e9
+    foreach segment [dict get $rows latch] {
+        set latch_top [expr {max($latch_top, [dict get $segment y] + [dict get [shape $segment] y2])}]
+    }
+    if {$well_y1 - $latch_top < [rule nwell_ndiff] - 1e-9} {
+        error "the n-well comes within [rule nwell_ndiff] um of the latch NMOS"
+    }
+
+    # DEVICES
+    dict for {name row} $rows {
+        foreach segment $row {
+            place_device $segment
+        }
+    }
+    dict for {name row} $rows {
+        foreach segment $row {
+            draw_gates $segment
+        }
+    }
+
+    # ROUTING
+    set spans {}
+    foreach plan $plans {
+        dict set spans [dict get $plan name] [draw_channel $plan]
+    }
+    # Metal3 columns
+    set half [column_half]
+    dict for {net x} $columns {
+        set levels {}
+        foreach plan $plans {
+            foreach wire [dict get $plan wires] {
+                if {[dict get $wire net] eq $net} {
+                    lappend levels [lindex [dict get $plan levels] [dict get $plan assignment [dict get $wire key]]]
+                }
+            }
+        }
+        set reach [expr {[rule via2] / 2.0 + [rule via2_m3_end]}]
+        rectangle m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $reach}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels] + $reach}]
+    }
+
+    variable variant_name
+    if {$variant_name eq "boosted"} {
+        boost_gates_to_clk $plans
+    }
+
+    # GUARD RING
+    set ring_top [grid_up [expr {$well_y2 + [rule nwell_ptap] + [margin ring_gap]}]]
+    set outer [expr {$ring_inner + $ring_width}]
+    guard_ring [expr {-$outer}] 0 $outer [expr {$ring_top + $ring_width}]
+    variable bbox [list [expr {-$outer}] 0 $outer [expr {$ring_top + $ring_width}]]
+
+    # PORTS
+    label_on VSS m1 -1 0 1 $ring_width
+    label_on VDD m1 -1 $tap_y1 1 $tap_y2
+    foreach {net channel} {CLK channel0 INP channel2 INN channel2 OUTP channel4 OUTN channel4} {
+        set found 0
+        dict for {key span} [dict get $spans $channel] {
+            if {$key eq $net} {
+                label_on $net m2 {*}$span
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "port $net has no track in channel $channel to carry its label"
+        }
+    }
+
+    # FLAT GDS
+    select clear
+    flatten $top
+    load $top
+    file mkdir [file dirname $gds_path]
+    gds write $gds_path
+}
+
+# BOOST GATES TO CLK
+# The boost gates' own track (BOOST_CLK) crosses the CLK column, and this via2 alone joins them.
+proc layout::boost_gates_to_clk {plans} {
+    variable columns
+    set joined 0
+    foreach plan $plans {
+        foreach wire [dict get $plan wires] {
+            if {[dict get $wire net] ne "BOOST_CLK"} continue
+            set y [lindex [dict get $plan levels] [dict get $plan assignment [dict get $wire key]]]
+            via2 [dict get $columns CLK] $y
+            incr joined
+        }
+    }
+    if {$joined != 1} {
+        error "the boost gates' track should meet the CLK column once, not $joined times"
+    }
+}
+
+# Pins on one side of a row
+proc layout::pins_of {row facing} {
+    set pins {}
+    foreach segment $row {
+        if {[dict get $segment gates] eq $facing} {
+            lappend pins {*}[gate_pins_of $segment]
+        } else {
+            lappend pins {*}[strip_pins $segment]
+        }
+    }
+    return $pins
+}
+
+# Gate pins
+proc layout::gate_pins_of {segment} {
+    set shape [shape $segment]
+    set x0 [dict get $segment x]
+    set y0 [dict get $segment y]
+    set pins {}
+    set half [expr {[rule mcon] / 2.0}]
+    set reach [expr {$half + [rule mcon_m1_end] - [stub_half]}]
+    foreach group [dict get $segment groups] {
+        lassign [gate_bar $segment $shape $group] bar_left bar_right pad_y positions
+        lappend pins [dict create net [lindex $group 2] kind gate y [expr {$y0 + $pad_y}] \
+            left [expr {$x0 + $bar_left - $reach}] right [expr {$x0 + $bar_right + $reach}] x [expr {$x0 + ($bar_left + $bar_right) / 2.0}] \
+            device [dict get $segment name]]
+    }
+    return $pins
+}
+
+# ------------------------------------------------------------------------------------------------ MAIN
+
+# Environment: LAYOUT_SIZES, LAYOUT_VARIANT (boosted or standard) and LAYOUT_GDS, paths from the project's root
+proc layout::main {} {
+    variable root
+    variable bbox
+    set env_sizes [expr {[info exists ::env(LAYOUT_SIZES)] ? $::env(LAYOUT_SIZES) : "design/sky130/strongarm_boosted.sizes.tcl"}]
+    set variant [expr {[info exists ::env(LAYOUT_VARIANT)] ? $::env(LAYOUT_VARIANT) : "boosted"}]
+    set sizes_path [file normalize [file join $root $env_sizes]]
+    setup $sizes_path $variant
+    variable kit
+    variable top
+    set gds "build/[dict get $kit name]/$top.gds"
+    if {[info exists ::env(LAYOUT_GDS)]} {
+        set gds $::env(LAYOUT_GDS)
+    }
+    set gds [file normalize [file join $root $gds]]
+    set build [file normalize [file join $root build]]
+    if {[string first $build/ $gds] != 0} {
+        error "the GDS goes under build/, not to $gds"
+    }
+    build $gds
+    if {[feedback count] > 0} {
+        error "Magic reported [feedback count] problems while drawing"
+    }
+    lassign $bbox x1 y1 x2 y2
+    puts "LAYOUT $top: [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um = [format %.1f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2, written to $gds"
+    variable centroid_report
+    set text {}
+    dict for {unit xy} $centroid_report {
+        lappend text "$unit ([format %.3f [expr {abs([lindex $xy 0]) < 5e-4 ? 0.0 : [lindex $xy 0]}]], [format %.3f [lindex $xy 1]])"
+    }
+    puts "LAYOUT gate-area centroids of the input row (x from the axis, y in the cell, um): [join $text {, }]"
+}
+
+if {[catch {layout::main} message]} {
+    puts stderr "generate.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
