@@ -78,8 +78,9 @@ review's scale of severity.
      - A unit case of the sizes reader with a short output-inverter PMOS,
        which must be refused. The leakage bench at ff_hot on that device,
        which must fail. Predicted against ngspice leakage at one point.
-     - partly. The sizes reader's unit case exists. The leakage bench and the
-       comparison with the prediction are not built.
+     - partly. The sizes reader's unit case exists, and the leakage bench runs
+       at every corner in signoff. The bench case on a 3/0.15 µm output PMOS and
+       the comparison with the prediction are not built.
    * - R5
      - medium
      - The goal divided the standard cell's schematic decision time by the
@@ -121,7 +122,7 @@ review's scale of severity.
      - The schematic fault probe on each kit, then the ``[[fault]]`` entries.
      - partly. The schematic probe of tail_quarter and boost_min_width at
        every corner was run by hand on the first SKY130 sizing, and its shifts are
-       recorded in the project's notes on faults. The engine's probe is not
+       recorded in our note "Planted faults". The engine's probe is not
        built.
    * - R8
      - medium
@@ -176,15 +177,15 @@ review's scale of severity.
        at the input at an integration gain of 0.7, so a design printing the
        engine's target really has 1.08 mV against the 1.0 mV limit. The
        static check cannot show it, because it has no reset phase.
-     - The noise bench is not built, so its description in the plan
-       ("Comparator sizing tool", Noise) is amended by a rule. The noise bench
-       must include the noise that the reset devices sample when they open, for
-       example with a noise source per reset device that is active only
+     - The noise bench is not built, so its description in our note
+       "Benches of the comparator" (Not built yet) carries the rule. The
+       noise bench must include the noise that the reset devices sample when
+       they open, with a noise source per reset device that is active only
        while it conducts, checked against kT/C on the nodes after reset.
      - The noise bench with the reset-device sources, and the check of the
        noise left on the nodes after reset against kT/C.
-     - no. The row ``unbuilt:noise:reset_sampling`` stands in the pending
-       list.
+     - no. The pending rows ``sky130:spec:noise`` and ``sg13g2:spec:noise``
+       name this part of the bench.
    * - S2
      - high
      - The bench took the worse of the two cycles at each common mode and
