@@ -88,4 +88,5 @@ set kit(layout_margins) {
     centre_gap   0.60
     ring_gap     0.30
     column_gap   0.10
+    twist_gap    0.90
 }

@@ -152,17 +152,19 @@ proc layout::via1 {x y} {
     rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
 }
 
-# Via2 from track to column
-proc layout::via2 {x y} {
+# Via2 from track to column, at each x of a list
+proc layout::via2 {xs y} {
     set half [expr {[rule via2] / 2.0}]
     set end [rule via2_m2_end]
     set side [rule via2_m3]
     set side_end [rule via2_m3_end]
-    set x [on_grid $x]
     set y [on_grid $y]
-    cut via2 $x $y $half $half
-    rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
-    rectangle m3 [expr {$x - $half - $side}] [expr {$y - $half - $side_end}] [expr {$x + $half + $side}] [expr {$y + $half + $side_end}]
+    foreach x $xs {
+        set x [on_grid $x]
+        cut via2 $x $y $half $half
+        rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
+        rectangle m3 [expr {$x - $half - $side}] [expr {$y - $half - $side_end}] [expr {$x + $half + $side}] [expr {$y + $half + $side_end}]
+    }
 }
 
 proc layout::column_half {} {
@@ -496,8 +498,7 @@ proc layout::tail_row {} {
     return [mirror_row [list $half] down]
 }
 
-# Input row unit order, left half
-# The right half mirrors the left, so the gate-area centroid of every kind of unit lies on the axis.
+# Unit pairs of a half row, from the axis out
 proc layout::input_order {} {
     set inputs [expr {[dict get [device input] units] / 2}]
     set boosts [expr {[dict get [device boost] units] / 2}]
@@ -519,68 +520,91 @@ proc layout::input_order {} {
     return $pairs
 }
 
-proc layout::input_row {} {
+# Input rows in common centroid
+# Row A holds the INP and BOOSTP units on the left and their partners on the right, and row B swaps every unit for
+# its partner, so that each kind of unit has its gate-area centroid on the axis midway between the rows and every
+# drain and gate net has the mirror image of its partner.
+proc layout::input_rows {} {
     variable boost_gates
-    variable order
+    variable orders
     set input [device input]
     set unit_fingers [dict get $input fingers]
     if {$unit_fingers % 2} {
         error "input units need an even count of fingers, to share their sources"
     }
-    set half [input_order]
-    set order [concat $half [lreverse $half]]
+    foreach kind {input boost} {
+        if {[dict get [device $kind] units] % 2} {
+            error "$kind units need an even count, half of them on each side of the axis"
+        }
+    }
+    set swap {INP INN INN INP BOOSTP BOOSTN BOOSTN BOOSTP}
+    # Left half of row A from the axis out
+    set half [lmap {first second} [input_order] {set first}]
+    set swapped [string map $swap $half]
+    set orders [dict create A [concat [lreverse $half] $swapped] B [concat [lreverse $swapped] $half]]
     set drains {INP DP INN DN BOOSTP DP BOOSTN DN}
     set gates [list INP INP INN INN BOOSTP [lindex $boost_gates 0] BOOSTN [lindex $boost_gates 1]]
-    set strips {}
-    set groups {}
-    set i 0
-    foreach unit $order {
-        for {set j 0} {$j < $unit_fingers} {incr j} {
-            lappend strips [expr {$j % 2 ? [dict get $drains $unit] : "TAIL"}]
-        }
-        lappend groups [list $i [expr {$i + $unit_fingers - 1}] [dict get $gates $unit]]
-        incr i $unit_fingers
-    }
-    lappend strips TAIL
     set model [dict get $input model]
     set w [dict get $input w]
     set l [dict get $input l]
-    set row [segment INPUT_ROW $model $w $l $i $strips $groups up]
-    set shape [shape $row]
-    # Dummies on VSS
-    set dummy [segment DUMMY_L $model $w $l 1 {VSS VSS} {{0 0 VSS}} up]
-    set dummy_shape [shape $dummy]
-    dict set dummy x [on_grid [expr {[dict get $shape x1] - [margin device_gap] - [dict get $dummy_shape x2]}]]
-    set right [mirrored $dummy DUMMY_R]
-    dict set right x [on_grid [expr {-[dict get $dummy x]}]]
-    return [list $row $dummy $right]
+    set result {}
+    foreach {name facing} {A up B down} {
+        set strips {}
+        set groups {}
+        set i 0
+        foreach unit [dict get $orders $name] {
+            for {set j 0} {$j < $unit_fingers} {incr j} {
+                lappend strips [expr {$j % 2 ? [dict get $drains $unit] : "TAIL"}]
+            }
+            lappend groups [list $i [expr {$i + $unit_fingers - 1}] [dict get $gates $unit]]
+            incr i $unit_fingers
+        }
+        lappend strips TAIL
+        set row [segment INPUT_$name $model $w $l $i $strips $groups $facing]
+        set shape [shape $row]
+        # Dummies on VSS
+        set dummy [segment DUMMY_${name}_L $model $w $l 1 {VSS VSS} {{0 0 VSS}} $facing]
+        set dummy_shape [shape $dummy]
+        dict set dummy x [on_grid [expr {[dict get $shape x1] - [margin device_gap] - [dict get $dummy_shape x2]}]]
+        set right [mirrored $dummy DUMMY_${name}_R]
+        dict set right x [on_grid [expr {-[dict get $dummy x]}]]
+        dict set result $name [list $row $dummy $right]
+    }
+    return $result
 }
 
 # Input row centroids
-proc layout::centroids {row} {
-    variable order
-    set shape [shape $row]
+proc layout::centroids {rows} {
+    variable orders
     set unit_fingers [dict get [device input] fingers]
-    set fingers [dict get $shape fingers]
     set sums {}
-    set i 0
-    foreach unit $order {
-        set x 0.0
-        for {set j 0} {$j < $unit_fingers} {incr j} {
-            lassign [lindex $fingers [expr {$i + $j}]] finger_left finger_right
-            set x [expr {$x + ($finger_left + $finger_right) / 2.0}]
+    foreach name {A B} {
+        set row [lindex [dict get $rows $name] 0]
+        set fingers [dict get [shape $row] fingers]
+        set i 0
+        foreach unit [dict get $orders $name] {
+            set x 0.0
+            for {set j 0} {$j < $unit_fingers} {incr j} {
+                lassign [lindex $fingers [expr {$i + $j}]] finger_left finger_right
+                set x [expr {$x + ($finger_left + $finger_right) / 2.0}]
+            }
+            dict lappend sums $unit [list [expr {[dict get $row x] + $x / $unit_fingers}] [dict get $row y]]
+            incr i $unit_fingers
         }
-        dict lappend sums $unit [expr {[dict get $row x] + $x / $unit_fingers}]
-        incr i $unit_fingers
     }
     set result {}
     dict for {unit positions} $sums {
-        dict set result $unit [list [expr {[tcl::mathop::+ {*}$positions] / [llength $positions]}] [dict get $row y]]
+        set count [llength $positions]
+        set x [expr {[tcl::mathop::+ {*}[lmap p $positions {lindex $p 0}]] / $count}]
+        set y [expr {[tcl::mathop::+ {*}[lmap p $positions {lindex $p 1}]] / $count}]
+        dict set result $unit [list $x $y]
     }
     variable grid
     foreach {a b} {INP INN BOOSTP BOOSTN} {
-        if {abs([lindex [dict get $result $a] 0] - [lindex [dict get $result $b] 0]) > $grid / 2.0} {
-            error "the gate-area centroids of $a and $b do not coincide: $result"
+        foreach axis {0 1} {
+            if {abs([lindex [dict get $result $a] $axis] - [lindex [dict get $result $b] $axis]) > $grid / 2.0} {
+                error "the gate-area centroids of $a and $b do not coincide: $result"
+            }
         }
     }
     return $result
@@ -645,41 +669,93 @@ proc layout::place_row {row_name y} {
 
 # ------------------------------------------------------------------------------------------------ CHANNELS
 
-# Channel wires
-# VSS splits into a left and a right wire, each to its side of the guard ring. VDD goes straight to the n-well tap.
-proc layout::wires {below above} {
+# Wire key of a pin
+# Each net of a differential pair splits at the axis into a left and a right wire, so that every wire has its mirror
+# on the same track. VSS splits too, each half to its side of the guard ring.
+proc layout::key_of {net x} {
+    variable mirror
+    if {$net eq "VSS" || [dict exists $mirror $net]} {
+        return [expr {$x < 0 ? "${net}_L" : "${net}_R"}]
+    }
+    return $net
+}
+
+proc layout::net_of {key} {
+    if {[regexp {^(.*)_[LR]$} $key - net]} { return $net }
+    return $key
+}
+
+proc layout::mirror_key {key} {
+    variable mirror
+    if {[regexp {^(.*)_([LR])$} $key - net side]} {
+        if {[dict exists $mirror $net]} { set net [dict get $mirror $net] }
+        return "${net}_[expr {$side eq "L" ? "R" : "L"}]"
+    }
+    return $key
+}
+
+# Twist offset from the axis
+# In a twist one net crosses on metal3 between via2s at -offset and +offset, and the other crosses on a metal2 jog
+# at the axis, which keeps the metal2 spacing to the via2 pads.
+proc layout::twist_offset {} {
+    return [grid_up [expr {[track_half] + [rule m2_space] + [rule via2] / 2.0 + [rule via2_m2_end]}]]
+}
+
+proc layout::wires {below above channel} {
     variable columns
+    variable column_spans
     variable ring_x
+    variable connections
+    variable channel_index
+    set index [dict get $channel_index $channel]
     set wires {}
     foreach {pins from} [list $below below $above above] {
         foreach pin $pins {
             dict set pin from $from
-            set net [dict get $pin net]
-            if {$net eq "VSS"} {
-                set key [expr {[dict get $pin x] < 0 ? "VSS_L" : "VSS_R"}]
-            } else {
-                set key $net
-            }
-            dict lappend wires $key $pin
+            dict lappend wires [key_of [dict get $pin net] [dict get $pin x]] $pin
         }
     }
+    if {[dict exists $connections extra $channel]} {
+        foreach key [dict get $connections extra $channel] {
+            if {![dict exists $wires $key]} { dict set wires $key {} }
+        }
+    }
+    set twisted [expr {[dict exists $connections twists $channel] ? [dict get $connections twists $channel] : {}}]
     set result {}
     dict for {key pins} $wires {
-        set net [dict get [lindex $pins 0] net]
+        set net [net_of $key]
         set positions {}
         if {$key eq "VSS_L"} { lappend positions [expr {-$ring_x}] }
         if {$key eq "VSS_R"} { lappend positions $ring_x }
-        if {[dict exists $columns $net]} { lappend positions [dict get $columns $net] }
-        if {$net eq "BOOST_CLK"} { lappend positions [dict get $columns CLK] }
+        if {[dict exists $columns $key]} {
+            lassign [dict get $column_spans $key] first last
+            if {$index < $first || $index > $last} {
+                error "wire $key in $channel lies outside the reach of its column"
+            }
+            lappend positions {*}[dict get $columns $key]
+        }
+        if {$net eq "BOOST_CLK"} { lappend positions {*}[dict get $columns CLK] }
+        foreach twist $twisted {
+            set left [lindex $twist 0]
+            if {$net in [list $left [mirror_net $left]]} {
+                lappend positions [expr {[string match *_L $key] ? -[twist_offset] : [twist_offset]}]
+            }
+        }
         set sources [lsort -unique [lmap pin $pins {dict get $pin from}]]
         lappend result [dict create key $key net $net pins $pins positions $positions from $sources]
     }
     return $result
 }
 
-proc layout::net_rank {net} {
+proc layout::mirror_net {net} {
+    variable mirror
+    return [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
+}
+
+proc layout::net_rank {key} {
     set order {VSS_L VSS_R VDD TAIL DP DN INP INN CLK BOOST_CLK LP LN OUTP OUTN}
-    set i [lsearch -exact $order $net]
+    set i [lsearch -exact $order $key]
+    if {$i < 0} { set i [lsearch -exact $order [net_of $key]] }
     return [expr {$i < 0 ? 99 : $i}]
 }
 
@@ -699,52 +775,138 @@ proc layout::wire_span {wire places} {
     return [list [expr {[tcl::mathfunc::min {*}$positions] - $end}] [expr {[tcl::mathfunc::max {*}$positions] + $end}]]
 }
 
-# Tracks
-# Wires fed from below lie lowest and those fed from above highest, so that stubs of the two sides seldom overlap.
-proc layout::pack {wires order} {
-    set tracks {}
-    set classes {}
+# Track units
+# A unit is a wire and its mirror on one track, or a twist: two mirrored pairs on neighbouring tracks with the
+# crossing between them. The level whose pins come more from below takes the lower track.
+proc layout::units {wires twisted} {
+    set by_key {}
     foreach wire $wires {
         if {[dict get $wire net] eq "VDD"} continue
-        set from [dict get $wire from]
-        dict lappend classes [expr {$from eq "below" ? 0 : ($from eq "above" ? 2 : 1)}] $wire
+        dict set by_key [dict get $wire key] $wire
     }
+    set units {}
+    set done {}
+    set offset [twist_offset]
+    set box [list [expr {-$offset - [track_end]}] [expr {$offset + [track_end]}]]
+    foreach twist $twisted {
+        set left [lindex $twist 0]
+        set right [mirror_net $left]
+        set levels {}
+        foreach pair [list [list ${left}_L ${right}_R] [list ${left}_R ${right}_L]] {
+            set score 0
+            foreach key $pair {
+                if {![dict exists $by_key $key]} {
+                    error "the twist of $left has no wire $key"
+                }
+                foreach pin [dict get $by_key $key pins] {
+                    incr score [expr {[dict get $pin from] eq "below" ? 1 : -1}]
+                }
+                lappend done $key
+            }
+            lappend levels [list $score $pair]
+        }
+        set levels [lmap level [lsort -integer -decreasing -index 0 $levels] {lindex $level 1}]
+        lappend units [dict create name $left levels $levels twist 1 box $box]
+    }
+    dict for {key wire} $by_key {
+        if {$key in $done} continue
+        set other [mirror_key $key]
+        set pair [list $key]
+        if {$other ne $key && [dict exists $by_key $other]} { lappend pair $other }
+        lappend done {*}$pair
+        lappend units [dict create name $key levels [list $pair] twist 0 box {}]
+    }
+    set result {}
+    foreach unit $units {
+        set sources {}
+        foreach level [dict get $unit levels] {
+            foreach key $level { lappend sources {*}[dict get $by_key $key from] }
+        }
+        set sources [lsort -unique $sources]
+        dict set unit class [expr {$sources eq "below" ? 0 : ($sources eq "above" ? 2 : 1)}]
+        lappend result $unit
+    }
+    return $result
+}
+
+# Tracks
+# Units fed from below lie lowest and those fed from above highest, so that stubs of the two sides seldom overlap.
+# Twists keep two tracks apart, for the spacing of their metal3.
+proc layout::pack {wires units order} {
+    set by_key {}
+    foreach wire $wires { dict set by_key [dict get $wire key] $wire }
+    set tracks {}
+    set twist_tracks {}
     set assignment {}
-    set start 0
+    set space [rule m2_space]
     foreach class {0 1 2} {
-        if {![dict exists $classes $class]} continue
-        set list [dict get $classes $class]
+        set list [lsearch -all -inline -index 0 -exact [lmap unit $units {list [dict get $unit class] $unit}] $class]
+        set list [lmap item $list {lindex $item 1}]
+        if {![llength $list]} continue
         if {$class == 1} {
-            set list [lmap key $order {
+            set list [lmap name $order {
                 set found {}
-                foreach wire $list { if {[dict get $wire key] eq $key} { set found $wire } }
+                foreach unit $list { if {[dict get $unit name] eq $name} { set found $unit } }
                 set found
             }]
         } else {
             set list [lsort -command [list apply {{a b} {
-                expr {[layout::net_rank [dict get $a key]] - [layout::net_rank [dict get $b key]]}
+                expr {[layout::net_rank [dict get $a name]] - [layout::net_rank [dict get $b name]]}
             }}] $list]
         }
         set first [llength $tracks]
-        foreach wire $list {
-            lassign [wire_span $wire {}] x1 x2
-            set placed 0
-            for {set t $first} {$t < [llength $tracks]} {incr t} {
-                set fits 1
-                foreach span [lindex $tracks $t] {
-                    lassign $span span_left span_right
-                    if {$x1 < $span_right + [rule m2_space] && $span_left < $x2 + [rule m2_space]} { set fits 0 }
-                }
-                if {$fits} {
-                    lset tracks $t [concat [lindex $tracks $t] [list [list $x1 $x2]]]
-                    dict set assignment [dict get $wire key] $t
-                    set placed 1
-                    break
-                }
+        foreach unit $list {
+            set need {}
+            foreach level [dict get $unit levels] {
+                set spans [lmap key $level {wire_span [dict get $by_key $key] {}}]
+                if {[dict get $unit twist]} { lappend spans [dict get $unit box] }
+                lappend need $spans
             }
-            if {!$placed} {
-                lappend tracks [list [list $x1 $x2]]
-                dict set assignment [dict get $wire key] [expr {[llength $tracks] - 1}]
+            for {set t $first} {1} {incr t} {
+                set fits 1
+                if {[dict get $unit twist]} {
+                    foreach other $twist_tracks {
+                        if {abs($other - $t) < 3} { set fits 0 }
+                    }
+                }
+                # Tracks beside a twist stay clear of it, so that the twist sees only its own pair
+                set i 0
+                if {[dict get $unit twist]} {
+                    foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
+                        if {$neighbour < 0 || $neighbour >= [llength $tracks]} continue
+                        lassign [dict get $unit box] x1 x2
+                        foreach taken [lindex $tracks $neighbour] {
+                            lassign $taken left right
+                            if {$x1 < $right + $space && $left < $x2 + $space} { set fits 0 }
+                        }
+                    }
+                }
+                foreach spans $need {
+                    foreach span $spans {
+                        lassign $span x1 x2
+                        foreach taken [expr {$t + $i < [llength $tracks] ? [lindex $tracks [expr {$t + $i}]] : {}}] {
+                            lassign $taken left right
+                            if {$x1 < $right + $space && $left < $x2 + $space} { set fits 0 }
+                        }
+                    }
+                    incr i
+                }
+                if {$fits} break
+            }
+            set i 0
+            foreach spans $need level [dict get $unit levels] {
+                while {[llength $tracks] <= $t + $i} { lappend tracks {} }
+                lset tracks [expr {$t + $i}] [concat [lindex $tracks [expr {$t + $i}]] $spans]
+                foreach key $level { dict set assignment $key [expr {$t + $i}] }
+                incr i
+            }
+            if {[dict get $unit twist]} {
+                lappend twist_tracks $t
+                foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
+                    if {$neighbour < 0} continue
+                    while {[llength $tracks] <= $neighbour} { lappend tracks {} }
+                    lset tracks $neighbour [concat [lindex $tracks $neighbour] [list [dict get $unit box]]]
+                }
             }
         }
     }
@@ -781,8 +943,8 @@ proc layout::too_close {a b} {
 
 # Channel routing
 proc layout::route {name below above y_bottom} {
+    variable connections
     set id 0
-    set fixed {}
     foreach listvar {below above} {
         set list {}
         foreach pin [set $listvar] {
@@ -795,17 +957,27 @@ proc layout::route {name below above y_bottom} {
     foreach pin [concat $below $above] {
         dict set pins [dict get $pin id] $pin
     }
-    set wires [wires $below $above]
+    set wires [wires $below $above $name]
+    set twisted [expr {[dict exists $connections twists $name] ? [dict get $connections twists $name] : {}}]
+    set units [units $wires $twisted]
+    # Pins of twisted pairs
+    set twist_keys {}
+    foreach twist $twisted {
+        set left [lindex $twist 0]
+        lappend twist_keys ${left}_L ${left}_R [mirror_net $left]_L [mirror_net $left]_R
+    }
+    # Via1 pads of a twisted pair keep the metal2 spacing to the partner's jog at the axis
+    set offset [expr {[track_half] + [rule m2_space] + [rule via1] / 2.0 + [rule via1_end]}]
     set both {}
-    foreach wire $wires {
-        if {[llength [dict get $wire from]] == 2} { lappend both [dict get $wire key] }
+    foreach unit $units {
+        if {[dict get $unit class] == 1} { lappend both [dict get $unit name] }
     }
     set both [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] $both]
     set pitch [track_pitch]
     set inset [track_inset]
     set failures {}
     foreach order [lrange [permutations $both] 0 23] {
-        lassign [pack $wires $order] count assignment
+        lassign [pack $wires $units $order] count assignment
         set levels {}
         for {set t 0} {$t < $count} {incr t} {
             lappend levels [expr {$y_bottom + $inset + $t * $pitch}]
@@ -824,7 +996,7 @@ proc layout::route {name below above y_bottom} {
                 set track_y [lindex $levels [dict get $assignment [dict get $wire key]]]
             }
             foreach pin [dict get $wire pins] {
-                lappend waiting [dict merge $pin [dict create track_y $track_y]]
+                lappend waiting [dict merge $pin [dict create track_y $track_y key [dict get $wire key]]]
             }
         }
         # Source and drain stubs
@@ -833,6 +1005,9 @@ proc layout::route {name below above y_bottom} {
             set x [dict get $pin x]
             if {![clear $boxes [dict get $pin net] [pin_box $pin $x $y_bottom $y_top]]} {
                 lappend trouble "[dict get $pin net] of [dict get $pin device] at x [format %.3f $x]"
+            }
+            if {[dict get $pin key] in $twist_keys && abs($x) < $offset - 1e-6} {
+                lappend trouble "[dict get $pin net] of [dict get $pin device] at x [format %.3f $x] inside its twist"
             }
             lappend boxes [list [dict get $pin net] [pin_box $pin $x $y_bottom $y_top]]
             dict set places [dict get $pin id] $x
@@ -853,6 +1028,7 @@ proc layout::route {name below above y_bottom} {
             set chosen ""
             set together 0
             foreach x [candidates $pin] {
+                if {[dict get $pin key] in $twist_keys && abs($x) < $offset - 1e-6} continue
                 set box [pin_box $pin $x $y_bottom $y_top]
                 if {![clear $boxes [dict get $pin net] $box]} continue
                 if {$partner ne ""} {
@@ -862,7 +1038,6 @@ proc layout::route {name below above y_bottom} {
                         set together 1
                         break
                     }
-                    if {$chosen eq ""} { set chosen $x }
                 } else {
                     set chosen $x
                     break
@@ -882,11 +1057,11 @@ proc layout::route {name below above y_bottom} {
         }
         if {![llength $trouble]} {
             return [dict create name $name wires $wires assignment $assignment levels $levels y_bottom $y_bottom y_top $y_top \
-                stubs $stubs places $places pins $pins first_above [expr {[llength $below] + 1}]]
+                stubs $stubs places $places pins $pins first_above [expr {[llength $below] + 1}] twists $twisted]
         }
         lappend failures "order {$order}: [join $trouble {; }]"
     }
-    error "channel $name: the metal1 stubs of different nets come too close whatever the track order: [join $failures { / }]"
+    error "channel $name: the metal1 stubs of different nets come too close, or a mirrored pair of gate stubs finds no mirrored places, whatever the track order: [join $failures { / }]"
 }
 
 proc layout::pin_box {pin x y_bottom y_top} {
@@ -935,7 +1110,8 @@ proc layout::draw_channel {plan} {
     variable ntap_y
     set half [track_half]
     # Close stubs of one net share their pads
-    # Two via1 pads closer than the metal1 spacing become one bar, and its via1s keep the via spacing.
+    # Two via1 pads closer than the metal1 spacing become one bar, and its via1s keep the via spacing. Each side is
+    # taken from the axis out, so that the two sides choose alike.
     set groups {}
     foreach stub [dict get $plan stubs] {
         lassign $stub net x from track_y id
@@ -952,35 +1128,70 @@ proc layout::draw_channel {plan} {
     set via_pitch [expr {[rule via1] + [rule via1_space]}]
     dict for {key positions} $groups {
         lassign $key net track_y
-        set last ""
-        set previous ""
-        foreach x [lsort -real -unique $positions] {
-            if {$previous ne "" && $x - $previous < $join - 1e-9} {
-                m1 [expr {$previous - $via_half_x}] [expr {$track_y - $via_half_y}] [expr {$x + $via_half_x}] [expr {$track_y + $via_half_y}]
+        set sorted [lsort -real -unique $positions]
+        set right [lmap x $sorted {expr {$x >= -1e-6 ? $x : [continue]}}]
+        set left [lreverse [lmap x $sorted {expr {$x < -1e-6 ? $x : [continue]}}]]
+        set centre [expr {[llength $right] && abs([lindex $right 0]) < 1e-6}]
+        foreach side [list $right $left] {
+            set last [expr {$centre ? 0.0 : ""}]
+            set previous $last
+            foreach x $side {
+                if {$previous ne "" && abs($x - $previous) < 1e-6} continue
+                if {$previous ne "" && abs($x - $previous) < $join - 1e-9} {
+                    m1 [expr {min($previous, $x) - $via_half_x}] [expr {$track_y - $via_half_y}] [expr {max($previous, $x) + $via_half_x}] [expr {$track_y + $via_half_y}]
+                }
+                if {$last eq "" || abs($x - $last) >= $via_pitch - 1e-9} {
+                    via1 $x $track_y
+                    set last $x
+                }
+                set previous $x
             }
-            if {$last eq "" || $x - $last >= $via_pitch - 1e-9} {
-                via1 $x $track_y
-                set last $x
-            }
-            set previous $x
         }
+        if {$centre} { via1 0.0 $track_y }
     }
     set spans {}
+    set twisted {}
+    foreach twist [dict get $plan twists] {
+        lappend twisted [lindex $twist 0] [mirror_net [lindex $twist 0]]
+    }
+    set inner [expr {[twist_offset] - [track_end]}]
     foreach wire [dict get $plan wires] {
         if {[dict get $wire net] eq "VDD"} continue
-        set y [lindex [dict get $plan levels] [dict get $plan assignment [dict get $wire key]]]
+        set key [dict get $wire key]
+        set y [lindex [dict get $plan levels] [dict get $plan assignment $key]]
         lassign [wire_span $wire [dict get $plan places]] x1 x2
+        # Track ends of a twisted pair stop at the via2 pad, clear of the partner's jog
+        if {[dict get $wire net] in $twisted} {
+            if {[string match *_L $key]} { set x2 [expr {min($x2, -$inner)}] } else { set x1 [expr {max($x1, $inner)}] }
+        }
         rectangle m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        set net [dict get $wire net]
-        if {[dict exists $columns $net]} {
-            via2 [dict get $columns $net] $y
+        if {[dict exists $columns $key]} {
+            via2 [dict get $columns $key] $y
         }
         foreach x [dict get $wire positions] {
             if {abs(abs($x) - $ring_x) < 1e-6} {
                 via1 $x $y
             }
         }
-        dict set spans [dict get $wire key] [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        dict set spans $key [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+    }
+    # Twists
+    # One net crosses on a metal3 jog and its partner on the mirror image of that jog in metal2.
+    set offset [twist_offset]
+    set column [column_half]
+    foreach twist [dict get $plan twists] {
+        set under [mirror_net [lindex $twist 1]]
+        set over [lindex $twist 1]
+        set y1 [lindex [dict get $plan levels] [dict get $plan assignment ${over}_L]]
+        set y2 [lindex [dict get $plan levels] [dict get $plan assignment ${over}_R]]
+        via2 [expr {-$offset}] $y1
+        via2 $offset $y2
+        rectangle m3 [expr {-$offset - $column}] [expr {$y1 - $column}] $column [expr {$y1 + $column}]
+        rectangle m3 [expr {-$column}] [expr {min($y1, $y2) - $column}] $column [expr {max($y1, $y2) + $column}]
+        rectangle m3 [expr {-$column}] [expr {$y2 - $column}] [expr {$offset + $column}] [expr {$y2 + $column}]
+        rectangle m2 [expr {-$offset}] [expr {$y2 - $half}] $half [expr {$y2 + $half}]
+        rectangle m2 [expr {-$half}] [expr {min($y1, $y2) - $half}] $half [expr {max($y1, $y2) + $half}]
+        rectangle m2 [expr {-$half}] [expr {$y1 - $half}] $offset [expr {$y1 + $half}]
     }
     return $spans
 }
@@ -1032,36 +1243,169 @@ proc layout::well_tap {x1 y1 x2 y2} {
 
 # ------------------------------------------------------------------------------------------------ CELL
 
-# Metal3 columns
-proc layout::assign_columns {channel_nets} {
+# Columns and twists
+# A half of a differential net that lies in several channels joins them with a metal3 column, and the two halves of
+# a net join through twists at the axis. A twist goes into every channel that holds both halves, and into one more
+# channel where a column meets the other half if the halves are still apart; the nets of a pair take turns to cross
+# on metal3. Self-symmetric nets have a column on each side of the axis.
+proc layout::plan_connections {channel_keys} {
     variable mirror
-    set seen {}
-    dict for {channel nets} $channel_nets {
-        foreach net $nets {
-            if {$net in {VSS VDD BOOST_CLK}} continue
-            dict lappend seen $net $channel
+    set names [dict keys $channel_keys]
+    set present {}
+    set i 0
+    dict for {channel keys} $channel_keys {
+        foreach key $keys { dict lappend present $key $i }
+        incr i
+    }
+    set spans {}
+    set twists {}
+    set extra {}
+    dict for {key list} $present {
+        if {$key in {VSS_L VSS_R VDD BOOST_CLK} || [regexp {_[LR]$} $key]} continue
+        set list [lsort -integer -unique $list]
+        if {[llength $list] > 1} { dict set spans $key [list [lindex $list 0] [lindex $list end]] }
+    }
+    foreach net {DP LP OUTP INP} {
+        set other [dict get $mirror $net]
+        set found {}
+        foreach side {L R} {
+            dict set found $side [expr {[dict exists $present ${net}_$side] ? [lsort -integer -unique [dict get $present ${net}_$side]] : {}}]
+        }
+        set groups {}
+        foreach side {L R} {
+            foreach c [dict get $found $side] { lappend groups [list $side$c] }
+        }
+        set joined {}
+        set count 0
+        # Twists where both halves lie
+        foreach c [dict get $found L] {
+            if {$c in [dict get $found R]} {
+                dict lappend twists [lindex $names $c] [list $net [expr {$count % 2 ? $other : $net}]]
+                incr count
+                lappend joined [list L$c R$c]
+            }
+        }
+        set groups [merge $groups $joined]
+        # Columns of halves still apart
+        set reach {}
+        foreach side {L R} {
+            set list [dict get $found $side]
+            dict set reach $side $list
+            if {[llength $list] < 2} continue
+            set nodes [lmap c $list {set c $side$c}]
+            if {[llength [lsort -unique [lmap node $nodes {group_of $groups $node}]]] > 1} {
+                set first [lindex $list 0]
+                set last [lindex $list end]
+                dict set spans ${net}_$side [list $first $last]
+                dict set spans [mirror_key ${net}_$side] [list $first $last]
+                set groups [merge $groups [list $nodes]]
+                set range {}
+                for {set c $first} {$c <= $last} {incr c} { lappend range $c }
+                dict set reach $side $range
+            }
+        }
+        # One more twist where a column meets the other half
+        set nodes [concat [lmap c [dict get $found L] {set c L$c}] [lmap c [dict get $found R] {set c R$c}]]
+        if {[llength $nodes] && [llength [lsort -unique [lmap node $nodes {group_of $groups $node}]]] > 1} {
+            set placed 0
+            foreach {side far} {L R R L} {
+                foreach c [dict get $reach $side] {
+                    if {$c ni [dict get $found $side] && $c in [dict get $found $far]} {
+                        dict lappend twists [lindex $names $c] [list $net [expr {$count % 2 ? $other : $net}]]
+                        dict lappend extra [lindex $names $c] ${net}_$side [mirror_key ${net}_$side]
+                        set placed 1
+                        break
+                    }
+                }
+                if {$placed} break
+            }
+            if {!$placed} {
+                error "the two halves of $net and $other meet in no channel where they could twist"
+            }
+            incr count
+        }
+        # Twists in even count
+        # A net on metal3 in a twist gains what its partner on metal2 does not, and a few hundredths of a femtofarad
+        # on DP or LP turn into millivolts of offset. A second twist with the partner on metal3 balances the first,
+        # in the next channel that one column of one more channel brings both halves to.
+        if {$count % 2} {
+            set placed 0
+            foreach c [lsort -integer -decreasing [concat [dict get $reach L] [dict get $reach R]]] {
+                foreach d {1 -1} {
+                    set next [expr {$c + $d}]
+                    if {$next < 0 || $next >= [llength $names]} continue
+                    foreach {side far} {L R R L} {
+                        if {$next ni [dict get $reach $side] || $c ni [dict get $reach $far] || $next in [dict get $reach $far]} continue
+                        # Column of the far half stretched by one channel
+                        set list [lsort -integer [concat [dict get $reach $far] $next]]
+                        set span [list [lindex $list 0] [lindex $list end]]
+                        dict set spans ${net}_$far $span
+                        dict set spans [mirror_key ${net}_$far] $span
+                        dict lappend extra [lindex $names $next] ${net}_$far [mirror_key ${net}_$far]
+                        if {$next ni [dict get $found $side]} {
+                            dict lappend extra [lindex $names $next] ${net}_$side [mirror_key ${net}_$side]
+                        }
+                        dict lappend twists [lindex $names $next] [list $net [expr {$count % 2 ? $other : $net}]]
+                        incr count
+                        set placed 1
+                        break
+                    }
+                    if {$placed} break
+                }
+                if {$placed} break
+            }
         }
     }
+    return [dict create spans $spans twists $twists extra $extra]
+}
+
+# Groups of nodes, merged
+proc layout::merge {groups joins} {
+    foreach join $joins {
+        set merged {}
+        set rest {}
+        foreach group $groups {
+            set hit 0
+            foreach node $join { if {$node in $group} { set hit 1 } }
+            if {$hit} { lappend merged {*}$group } else { lappend rest $group }
+        }
+        set groups [concat $rest [list [lsort -unique $merged]]]
+    }
+    return $groups
+}
+
+proc layout::group_of {groups node} {
+    set i 0
+    foreach group $groups {
+        if {$node in $group} { return $i }
+        incr i
+    }
+    return -1
+}
+
+# Metal3 columns
+# A key and its mirror take one slot on each side. The first slot keeps twist_gap from the metal3 of the twists,
+# wider than the metal3 spacing, because only one net of a twisted pair crosses on metal3 and what it couples to a
+# column is unmatched.
+proc layout::assign_columns {spans} {
     set pitch [expr {2 * [column_half] + [rule m3_space] + [margin column_gap]}]
+    set first [grid_up [expr {max($pitch, [twist_offset] + 2 * [column_half] + max([rule m3_space], [margin twist_gap]))}]]
     set columns {}
     set k 0
-    foreach net [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] [dict keys $seen]] {
-        if {[llength [lsort -unique [dict get $seen $net]]] < 2 || [dict exists $columns $net]} continue
-        set other [string map $mirror $net]
-        if {$other eq $net} {
-            if {[dict exists $columns AXIS]} {
-                error "more than one net would need a metal3 column on the axis"
-            }
-            dict set columns $net 0.0
-            dict set columns AXIS 1
+    foreach key [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] [dict keys $spans]] {
+        if {[dict exists $columns $key]} continue
+        set x [on_grid [expr {$first + $k * $pitch}]]
+        incr k
+        set other [mirror_key $key]
+        if {$other eq $key} {
+            dict set columns $key [list -$x $x]
         } else {
-            incr k
-            set left [expr {[lsearch -exact {DP LP OUTP INP} $net] >= 0 ? $net : $other}]
-            dict set columns $left [on_grid [expr {-$k * $pitch}]]
-            dict set columns [string map $mirror $left] [on_grid [expr {$k * $pitch}]]
+            set sign [expr {[string match *_L $key] ? -1 : 1}]
+            dict set columns $key [on_grid [expr {$sign * $x}]]
+            dict set columns $other [on_grid [expr {-$sign * $x}]]
         }
     }
-    return [dict remove $columns AXIS]
+    return $columns
 }
 
 proc layout::build {gds_path} {
@@ -1078,14 +1422,16 @@ proc layout::build {gds_path} {
     load $draft
 
     # FLOORPLAN IN X
-    set rows [dict create tail [tail_row] input [input_row] latch [latch_row] pmos [pmos_row]]
+    set inputs [input_rows]
+    set rows [dict create tail [tail_row] input_a [dict get $inputs A] input_b [dict get $inputs B] latch [latch_row] pmos [pmos_row]]
     # Row sides facing each channel
     set channels {
         channel0 {{} {tail down}}
-        channel1 {{tail up} {input down}}
-        channel2 {{input up} {latch down}}
-        channel3 {{latch up} {pmos down}}
-        channel4 {{pmos up} {}}
+        channel1 {{tail up} {input_a down}}
+        channel2 {{input_a up} {input_b down}}
+        channel3 {{input_b up} {latch down}}
+        channel4 {{latch up} {pmos down}}
+        channel5 {{pmos up} {}}
     }
     set x2 0
     dict for {name row} $rows {
@@ -1097,24 +1443,24 @@ proc layout::build {gds_path} {
     set ring_inner [grid_up [expr {max($x2 + [margin ring_gap], $well_x + [rule nwell_ptap] + [margin ring_gap])}]]
     set ring_x [expr {$ring_inner + $ring_width / 2.0}]
 
-    # Nets of each channel
-    set channel_nets {}
+    # Wire keys of each channel
+    variable channel_index {}
+    set channel_keys {}
     dict for {channel sides} $channels {
-        set nets {}
+        dict set channel_index $channel [dict size $channel_index]
+        set keys {}
         foreach side $sides {
             if {![llength $side]} continue
             lassign $side rowname facing
-            foreach segment [dict get $rows $rowname] {
-                if {[dict get $segment gates] eq $facing} {
-                    foreach group [dict get $segment groups] { lappend nets [lindex $group 2] }
-                } else {
-                    lappend nets {*}[dict get $segment strips]
-                }
+            foreach pin [pins_of [dict get $rows $rowname] $facing] {
+                lappend keys [key_of [dict get $pin net] [dict get $pin x]]
             }
         }
-        dict set channel_nets $channel [lsort -unique $nets]
+        dict set channel_keys $channel [lsort -unique $keys]
     }
-    set columns [assign_columns $channel_nets]
+    variable connections [plan_connections $channel_keys]
+    variable column_spans [dict get $connections spans]
+    set columns [assign_columns $column_spans]
 
     # FLOORPLAN IN Y, CHANNEL BY CHANNEL
     set y $ring_width
@@ -1147,15 +1493,12 @@ proc layout::build {gds_path} {
                 dict set plan pins $id $pin
                 incr id
             }
-            if {$rowname eq "input"} {
-                variable centroid_report [centroids [lindex $row 0]]
-            }
             set below [pins_of $row [expr {$facing eq "down" ? "up" : "down"}]]
             set y $y_next
         }
         lappend plans $plan
         if {[info exists ::env(LAYOUT_DEBUG)]} {
-            puts "CHANNEL $channel y [format %.3f [dict get $plan y_bottom]] to [format %.3f [dict get $plan y_top]], tracks [dict get $plan assignment]"
+            puts "CHANNEL $channel y [format %.3f [dict get $plan y_bottom]] to [format %.3f [dict get $plan y_top]], tracks [dict get $plan assignment], twists [dict get $plan twists]"
             foreach stub [dict get $plan stubs] { puts "  stub $stub" }
         }
     }
@@ -1203,18 +1546,21 @@ proc layout::build {gds_path} {
     }
     # Metal3 columns
     set half [column_half]
-    dict for {net x} $columns {
+    dict for {key xs} $columns {
         set levels {}
         foreach plan $plans {
             foreach wire [dict get $plan wires] {
-                if {[dict get $wire net] eq $net} {
-                    lappend levels [lindex [dict get $plan levels] [dict get $plan assignment [dict get $wire key]]]
+                if {[dict get $wire key] eq $key} {
+                    lappend levels [lindex [dict get $plan levels] [dict get $plan assignment $key]]
                 }
             }
         }
         set reach [expr {[rule via2] / 2.0 + [rule via2_m3_end]}]
-        rectangle m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $reach}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels] + $reach}]
+        foreach x $xs {
+            rectangle m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $reach}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels] + $reach}]
+        }
     }
+    variable centroid_report [centroids [dict create A [dict get $rows input_a] B [dict get $rows input_b]]]
 
     variable variant_name
     if {$variant_name eq "boosted"} {
@@ -1230,10 +1576,10 @@ proc layout::build {gds_path} {
     # PORTS
     label_on VSS m1 -1 0 1 $ring_width
     label_on VDD m1 -1 $tap_y1 1 $tap_y2
-    foreach {net channel} {CLK channel0 INP channel2 INN channel2 OUTP channel4 OUTN channel4} {
+    foreach {net channel} {CLK channel0 INP channel2 INN channel2 OUTP channel5 OUTN channel5} {
         set found 0
         dict for {key span} [dict get $spans $channel] {
-            if {$key eq $net} {
+            if {[net_of $key] eq $net && !$found} {
                 label_on $net m2 {*}$span
                 set found 1
             }
@@ -1331,7 +1677,7 @@ proc layout::main {} {
     dict for {unit xy} $centroid_report {
         lappend text "$unit ([format %.3f [expr {abs([lindex $xy 0]) < 5e-4 ? 0.0 : [lindex $xy 0]}]], [format %.3f [lindex $xy 1]])"
     }
-    puts "LAYOUT gate-area centroids of the input row (x from the axis, y in the cell, um): [join $text {, }]"
+    puts "LAYOUT gate-area centroids of the input rows (x from the axis, y in the cell, um): [join $text {, }]"
 }
 
 if {[catch {layout::main} message]} {
