@@ -8,10 +8,26 @@ We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` 
 
 | Corner | tdec_ps nominal | tdec_ps tail_quarter | tdec_ps boost_min_width | cm_ratio nominal | cm_ratio tail_quarter | cm_ratio boost_min_width |
 |---|---|---|---|---|---|---|
-| tt | 307 | 338 | 307 | 1.11 | 1.23 | 1.11 |
-| ss_cold | 379 | 430 | 376 | 1.09 | none | 1.09 |
-| ss_hot | 380 | 418 | 380 | 1.07 | 1.21 | 1.07 |
-| ff_hot | 253 | 278 | 252 | 1.09 | 1.14 | 1.09 |
+| tt | 299 | 331 | 300 | 1.14 | 1.24 | 1.16 |
+| ss_cold | 357 | 402 | 357 | 1.14 | none | 1.14 |
+| ss_hot | 358 | 397 | 360 | 1.13 | 1.24 | 1.14 |
+| ff_hot | 252 | 281 | 254 | 1.14 | 1.18 | 1.14 |
 
-- tail_quarter adds 10 to 13 % to the decision time, far inside the 700 ps limit, so it cannot fail spec:decision_time. At ss_cold it gives the wrong output at VCM = 0.45 VDD on the first edge after idle, which voids tdec_low_ps and cm_ratio. It therefore fails spec:cm_ratio, and we add that as a second entry.
-- boost_min_width leaves both figures within 1 %, because the committed boost is already two units per side at 0.5 um against the minimum of 0.42 um. It cannot fail spec:cm_ratio, and the sizes reader stops the build of the patched copy before any simulation.
+- tail_quarter adds 11 to 13 % to the decision time on the schematic, far inside the 700 ps limit. At ss_cold it gives the wrong output at VCM = 0.45 VDD on the first edge after idle, which voids tdec_low_ps and cm_ratio. So we add spec:cm_ratio as a second entry.
+- boost_min_width leaves the decision time within 1 % and cm_ratio within 2 %, because the committed boost is already two units per side at 0.5 um against the minimum of 0.42 um. It cannot fail spec:cm_ratio. The sizes reader stops the build of the patched copy before any simulation, so its entry is the reader's refusal, run as `make netlist`.
+
+## Sign-off
+
+`signoff run signoff/sky130.toml` plants each entry in a copy of the project. On commit 4ce4d76 with the latch at 1.0 um fingers, every entry caught its fault.
+
+| Entry | Check | What failed |
+|---|---|---|
+| tail_quarter | spec:decision_time | no tdec_ps at tt, ss_hot and ff_hot, where the extracted cell gave a wrong 1 mV decision |
+| tail_quarter_cm_ratio | spec:cm_ratio | no cm_ratio at any corner |
+| boost_min_width | `make netlist` | the sizes reader refuses the split |
+| boost_gate_open | lvs | CLK lacks the two boost gates, which form a net of their own |
+| boost_gate_open_decision_time | spec:decision_time | 811 ps at ss_cold |
+| boost_gate_open_cm_ratio | spec:cm_ratio | 3.55 at ss_cold |
+| metal_spacing | drc | metal1 spacing in the KLayout deck and in Magic's rules |
+
+The planned catch of boost_min_width by spec:cm_ratio stays unmet, as the schematic probe above shows, and its row stays on the pending list.

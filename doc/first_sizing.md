@@ -9,15 +9,15 @@ This note gives the hand sizing behind `design/sky130/strongarm_boosted.sizes.tc
 | tail | nfet_01v8 | 2 halves | 8 | 2.0 | 0.15 | 32 |
 | input | nfet_01v8 | 6 per side | 2 | 0.5 | 0.3 | 6 per side |
 | boost | nfet_01v8 | 2 per side | 2 | 0.5 | 0.3 | 2 per side |
-| latch_n | nfet_01v8_lvt | 1 per side | 2 | 0.5 | 0.15 | 1 |
-| latch_p | pfet_01v8_lvt | 1 per side | 2 | 0.5 | 0.35 | 1 |
+| latch_n | nfet_01v8_lvt | 1 per side | 2 | 1.0 | 0.15 | 2 |
+| latch_p | pfet_01v8_lvt | 1 per side | 2 | 1.0 | 0.35 | 2 |
 | reset_latch, reset_drain | pfet_01v8 | 1 per side | 1 | 0.42 | 0.15 | 0.42 |
 | inverter_n | nfet_01v8 | 1 per side | 1 | 0.84 | 0.15 | 0.84 |
 | inverter_p | pfet_01v8 | 1 per side | 1 | 1.26 | 0.18 | 1.26 |
 
 ## Hand calculation
 
-We sized in three steps, each against the row that binds it hardest.
+We sized in three steps on the schematic, each against the row that binds it hardest, and then widened the latch after extraction.
 
 **Energy sets the input pair.** The energy row allows 300 fJ per comparison at ff_hot. One output load rises in every comparison, which costs 20 fF × (1.8 V)² = 65 fJ. Both input-pair drains swing the full supply in every cycle, so with about 100 fJ left for them each drain may carry about 15 fF. The drains hold the junctions of eight two-finger units and the channel charge of the input and boost devices, which are in triode at the end of each comparison. Fingers of 0.5 um at L = 0.3 um keep them near that figure. The wide variant below, with fingers of 1.5 um, is far over the row even at tt.
 
@@ -29,7 +29,7 @@ We expect the offset row to be missed. The boost devices carry most of the curre
 
 ## Variants
 
-Each variant changes the committed sizes as listed. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept.
+Each variant changes the sizes of variant S6 as listed. S6 is the committed sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept.
 
 | Variant | Change against the committed sizes | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
 |---|---|---|---|---|---|
@@ -37,6 +37,19 @@ Each variant changes the committed sizes as listed. The sign check is the one of
 | S1 | tail 2 × 4 × 1.0 um | fails after idle | fails after idle | 416 | 225 |
 | S2 | tail 2 × 4 × 2.0 um | passes | fails after idle | 386 | 230 |
 | S5 | tail 2 × 6 × 2.0 um | passes | passes | 382 | 237 |
-| committed | tail 2 × 8 × 2.0 um | passes | passes | 379 | 245 |
+| S6 | none | passes | passes | 379 | 245 |
 
-The committed sizes keep the widest tail of the set, because extraction adds capacitance to the tail node and the sign check was the boundary in every variant. The tail gate loads CLK, not VDD, so its cost is in the clock energy, a stretch row.
+S6 keeps the widest tail of the set, because extraction adds capacitance to the tail node and the sign check was the boundary in every variant. The tail gate loads CLK, not VDD, so its cost is in the clock energy, a stretch row.
+
+## After extraction
+
+The extracted cell of S6 was far slower than its schematic, because the wiring adds about 12 fF to each input-pair drain and 9 fF to each latch node, more than the small devices carry. We drew each variant below with `layout/generate.tcl`, extracted it with `signoff extract` from a copy of `signoff/sky130.toml` that names the variant's files, and ran `benches/run.tcl` on the extracted netlist. These runs used the generator of commit 4ce4d76 and a sizes file for each variant, which was not kept. The S6 figures equal those of `signoff run` on the same layout.
+
+| Variant | Change against S6 | tdec_ps ss_cold | tdec_ps ss_hot | tdec_ps tt | energy_fj ff_hot |
+|---|---|---|---|---|---|
+| S6 | none | 660 | 685 | 533 | 382 |
+| S6 latch 1.0 (committed) | latch_n and latch_p at 1.0 um fingers | 556 | 562 | 467 | 419 |
+| S6 latch and inverters | also inverter_n 1.0 um, inverter_p 2.0 um | 493 | 513 | 423 | 434 |
+| S6 input 0.75 | input and boost at 0.75 um fingers | 630 | 645 | 508 | 414 |
+
+S6 met the decision-time limit of 700 ps by 2 % at ss_hot. We widened the latch pair, which buys 20 % of margin for 37 fJ, on the schematic too (282 fJ at ff_hot). The energy row is missed either way, and the wiring is where it has to be won.
