@@ -282,8 +282,13 @@ proc layout::draw_device {model w l nf up} {
     variable shapes
     set kit_namespace [dict get $generators namespace]
     set generator [dict get $generators $model]
+    # Strip metal1 only at the pin end
+    # Each strip's li carries its current to one mcon at the end that the stubs leave from, because metal1 along the
+    # whole strip couples it to its neighbours. A coverage of 1 % gives the generator's minimum of one mcon, and the
+    # sign anchors it at the bottom (+) or the top (-).
+    set coverage [expr {$up ? "+" : "-"}]1
     set parameters [dict merge [${kit_namespace}::${generator}_defaults] [dict create \
-        w $w l $l nf $nf m 1 guard 0 topc $up botc [expr {!$up}] viasrc 100 viadrn 100 viagate 0 full_metal 0]]
+        w $w l $l nf $nf m 1 guard 0 topc $up botc [expr {!$up}] viasrc $coverage viadrn $coverage viagate 0 full_metal 0]]
     set name "${top}_dev[dict size $shapes]"
     cellname create $name
     load $name
@@ -870,13 +875,15 @@ proc layout::pack {wires units order} {
                     }
                 }
                 # Tracks beside a twist stay clear of it, so that the twist sees only its own pair
+                # Two twists may share the clear track between them, which holds no wire.
                 set i 0
                 if {[dict get $unit twist]} {
                     foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
                         if {$neighbour < 0 || $neighbour >= [llength $tracks]} continue
                         lassign [dict get $unit box] x1 x2
                         foreach taken [lindex $tracks $neighbour] {
-                            lassign $taken left right
+                            lassign $taken left right kind
+                            if {$kind eq "clear"} continue
                             if {$x1 < $right + $space && $left < $x2 + $space} { set fits 0 }
                         }
                     }
@@ -905,7 +912,7 @@ proc layout::pack {wires units order} {
                 foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
                     if {$neighbour < 0} continue
                     while {[llength $tracks] <= $neighbour} { lappend tracks {} }
-                    lset tracks $neighbour [concat [lindex $tracks $neighbour] [list [dict get $unit box]]]
+                    lset tracks $neighbour [concat [lindex $tracks $neighbour] [list [concat [dict get $unit box] clear]]]
                 }
             }
         }
@@ -1384,18 +1391,34 @@ proc layout::group_of {groups node} {
 }
 
 # Metal3 columns
-# A key and its mirror take one slot on each side. The first slot keeps twist_gap from the metal3 of the twists,
-# wider than the metal3 spacing, because only one net of a twisted pair crosses on metal3 and what it couples to a
-# column is unmatched.
+# A key and its mirror take one slot on each side, and keys whose channel ranges do not overlap share a slot. The
+# first slot keeps twist_gap from the metal3 of the twists, wider than the metal3 spacing, because only one net of a
+# twisted pair crosses on metal3 and what it couples to a column is unmatched; it holds one key only, since a second
+# key there meets the twists of other channels. CLK takes the outermost slot, away from the columns of the nets that
+# swing against it.
 proc layout::assign_columns {spans} {
     set pitch [expr {2 * [column_half] + [rule m3_space] + [margin column_gap]}]
     set first [grid_up [expr {max($pitch, [twist_offset] + 2 * [column_half] + max([rule m3_space], [margin twist_gap]))}]]
     set columns {}
-    set k 0
-    foreach key [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] [dict keys $spans]] {
+    set slots {}
+    set keys [lsort -command [list apply {{a b} {expr {[layout::net_rank $a] - [layout::net_rank $b]}}}] [dict keys $spans]]
+    set keys [concat [lsearch -all -inline -not -exact $keys CLK] [lsearch -all -inline -exact $keys CLK]]
+    foreach key $keys {
         if {[dict exists $columns $key]} continue
+        lassign [dict get $spans $key] low high
+        set k 0
+        foreach slot $slots {
+            set free 1
+            foreach taken $slot {
+                lassign $taken taken_low taken_high
+                if {$low <= $taken_high && $taken_low <= $high} { set free 0 }
+            }
+            if {$free && $key ne "CLK" && $k > 0} break
+            incr k
+        }
+        if {$k == [llength $slots]} { lappend slots {} }
+        lset slots $k [concat [lindex $slots $k] [list [list $low $high]]]
         set x [on_grid [expr {$first + $k * $pitch}]]
-        incr k
         set other [mirror_key $key]
         if {$other eq $key} {
             dict set columns $key [list -$x $x]

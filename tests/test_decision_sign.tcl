@@ -5,51 +5,8 @@ source benches/run.tcl
 set deck benches/decision.sp
 set cases tests/cases/decision
 
-# RUNS
-# Every ngspice run starts at once in a child tclsh with its own folder under build/tests, so that the runs
-# overlap; a case then waits for its run. The child prints only the outcome of its script as {code result}.
-set prelude {
-    source benches/run.tcl
-    proc read_file {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
-    proc write_file {path text} { set channel [open $path w]; puts -nonewline $channel $text; close $channel }
-}
-
-proc start {name script} {
-    global prelude runs
-    set folder build/tests/decision_sign_$name
-    file delete -force $folder
-    file mkdir $folder
-    set body "$prelude\n[list set folder $folder]\nputs \[list \[catch [list $script] result\] \$result\]"
-    set runs($name) [list [open |[list tclsh << $body 2> $folder/child.log]] $folder]
-}
-
-# Figures of a run; an error of the run is raised here
-proc finish {name} {
-    global runs outcomes
-    if {![info exists outcomes($name)]} {
-        lassign $runs($name) channel folder
-        set output [read $channel]
-        if {[catch {close $channel} message]} {
-            set outcomes($name) [list 1 "child of run $name stopped: $message"]
-        } elseif {[catch {llength $output} length] || $length != 2} {
-            set outcomes($name) [list 1 "child of run $name printed '[string trim $output]'"]
-        } else {
-            set outcomes($name) $output
-        }
-    }
-    lassign $outcomes($name) code result
-    if {$code} {
-        error $result
-    }
-    return $result
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no $name in [list $figures]"
-    }
-    return [dict get $figures $name]
-}
+set group decision_sign
+source tests/bench_runs.tcl
 
 proc near {figures name expected tolerance} {
     set value [figure $figures $name]
@@ -58,9 +15,6 @@ proc near {figures name expected tolerance} {
     }
 }
 
-proc run_log {name} {
-    return [read_file build/tests/decision_sign_$name/run.log]
-}
 
 # Cells that the run log names as giving no valid decision, each as {cell cycle}
 proc voided {name} {

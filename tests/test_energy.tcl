@@ -6,74 +6,14 @@ set deck benches/energy.sp
 set good design/sky130/strongarm_boosted.sizes.tcl
 set cases tests/cases/energy
 
-# RUNS
-# Every ngspice run starts at once in a child tclsh with its own folder under build/tests, so that the runs
-# overlap; a case then waits for its run. The child prints only the outcome of its script as {code result}.
-set prelude {
-    source benches/run.tcl
-    source emit/netlist.tcl
-    proc read_file {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
-    proc write_file {path text} { set channel [open $path w]; puts -nonewline $channel $text; close $channel }
-}
+set group energy
+source tests/bench_runs.tcl
 
-proc start {name script} {
-    global prelude runs
-    set folder build/tests/energy_$name
-    file delete -force $folder
-    file mkdir $folder
-    set body "$prelude\n[list set folder $folder]\nputs \[list \[catch [list $script] result\] \$result\]"
-    set runs($name) [list [open |[list tclsh << $body 2> $folder/child.log]] $folder]
-}
-
-# Figures of a run; an error of the run is raised here
-proc finish {name} {
-    global runs outcomes
-    if {![info exists outcomes($name)]} {
-        lassign $runs($name) channel folder
-        set output [read $channel]
-        if {[catch {close $channel} message]} {
-            set outcomes($name) [list 1 "child of run $name stopped: $message"]
-        } elseif {[catch {llength $output} length] || $length != 2} {
-            set outcomes($name) [list 1 "child of run $name printed '[string trim $output]'"]
-        } else {
-            set outcomes($name) $output
-        }
-    }
-    lassign $outcomes($name) code result
-    if {$code} {
-        error $result
-    }
-    return $result
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no $name in [list $figures]"
-    }
-    return [dict get $figures $name]
-}
-
-# Within 1 % of the hand value
-proc near {figures name expected} {
-    set value [figure $figures $name]
-    if {abs($value - $expected) > 0.01 * abs($expected)} {
-        error "$name = $value, expected $expected within 1 %"
-    }
-}
-
-# A fake-cell run, at the corner's supply or at another
-proc start_fake {name fake {vdd ""}} {
-    global deck cases
-    start $name [string map [list DECK $deck FAKE $cases/$fake VDD [list $vdd]] {
-        bench::run sky130 tt DECK [list FAKE] $folder 0 1 VDD
-    }]
-}
-
-start_fake steady fake_steady.spice
-start_fake steady_low_supply fake_steady.spice 1.62
-start_fake periods fake_periods.spice
-start_fake return fake_return.spice
-start_fake missing_dut no_dut.spice
+start_cell steady fake_steady.spice
+start_cell steady_low_supply fake_steady.spice 1.62
+start_cell periods fake_periods.spice
+start_cell return fake_return.spice
+start_cell missing_dut no_dut.spice
 
 start real_cell [string map [list DECK $deck GOOD $good] {
     write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
@@ -94,31 +34,31 @@ start garbled_deck [string map [list DECK $deck CASES $cases] {
 # FIXED DRAW
 # 10 uA from VDD draws 40 fC per 4 ns period, and 10 fF on CLK takes 10 fF x VDD on the rising edge.
 test energy.fixed_draw_at_tt {
-    near [finish steady] energy_fj [expr {40e-15 * 1.8 * 1e15}]
+    within_one_percent [finish steady] energy_fj [expr {40e-15 * 1.8 * 1e15}]
 }
 
 test energy.clock_capacitance_at_tt {
-    near [finish steady] energy_clock_fj [expr {10e-15 * 1.8 * 1.8 * 1e15}]
+    within_one_percent [finish steady] energy_clock_fj [expr {10e-15 * 1.8 * 1.8 * 1e15}]
 }
 
 test energy.fixed_draw_at_other_supply {
-    near [finish steady_low_supply] energy_fj [expr {40e-15 * 1.62 * 1e15}]
+    within_one_percent [finish steady_low_supply] energy_fj [expr {40e-15 * 1.62 * 1e15}]
 }
 
 test energy.clock_capacitance_at_other_supply {
-    near [finish steady_low_supply] energy_clock_fj [expr {10e-15 * 1.62 * 1.62 * 1e15}]
+    within_one_percent [finish steady_low_supply] energy_clock_fj [expr {10e-15 * 1.62 * 1.62 * 1e15}]
 }
 
 # WINDOW
 # The fake draws 7 uA before 16 ns, 4 uA from 16 to 20 ns and 9 uA after. The deck's window runs from
 # 15.9 to 19.9 ns, so only 0.7 fC and 15.6 fC give 29.34 fJ.
 test energy.one_whole_fourth_period {
-    near [finish periods] energy_fj [expr {(7e-6 * 0.1e-9 + 4e-6 * 3.9e-9) * 1.8 * 1e15}]
+    within_one_percent [finish periods] energy_fj [expr {(7e-6 * 0.1e-9 + 4e-6 * 3.9e-9) * 1.8 * 1e15}]
 }
 
 # SIGN
 test energy.charge_returned_is_negative {
-    near [finish return] energy_fj [expr {-40e-15 * 1.8 * 1e15}]
+    within_one_percent [finish return] energy_fj [expr {-40e-15 * 1.8 * 1e15}]
 }
 
 # BROKEN RUNS

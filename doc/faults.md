@@ -18,7 +18,7 @@ We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` 
 
 ## Sign-off
 
-`signoff run signoff/sky130.toml` plants each entry in a copy of the project. On commit 4ce4d76 with the latch at 1.0 um fingers, every entry caught its fault.
+`signoff run signoff/sky130.toml` plants each entry in a copy of the project. On the tree of commit f9fb6ba, every entry caught its fault.
 
 | Entry | Check | What failed |
 |---|---|---|
