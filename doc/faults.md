@@ -18,16 +18,16 @@ We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` 
 
 ## Sign-off
 
-`signoff run signoff/sky130.toml` plants each entry in a copy of the project. On the tree of commit f9fb6ba, every entry caught its fault.
+`signoff run signoff/sky130.toml` plants each entry in a copy of the project. The table gives the outcome on the tree of commit 692725f. On the heavier wiring of commit f9fb6ba both tail_quarter entries caught their fault, through wrong 1 mV decisions of the extracted cell. The lighter wiring made the cell faster and lost those catches. We keep the design and list the two entries as misses.
 
-| Entry | Check | What failed |
+| Entry | Check | Outcome |
 |---|---|---|
-| tail_quarter | spec:decision_time | no tdec_ps at tt, ss_hot and ff_hot, where the extracted cell gave a wrong 1 mV decision |
-| tail_quarter_cm_ratio | spec:cm_ratio | no cm_ratio at any corner |
-| boost_min_width | `make netlist` | the sizes reader refuses the split |
-| boost_gate_open | lvs | CLK lacks the two boost gates, which form a net of their own |
-| boost_gate_open_decision_time | spec:decision_time | 811 ps at ss_cold |
-| boost_gate_open_cm_ratio | spec:cm_ratio | 3.55 at ss_cold |
-| metal_spacing | drc | metal1 spacing in the KLayout deck and in Magic's rules |
+| tail_quarter | spec:decision_time | miss. tdec_ps rises from 540 to 681 ps at ss_hot, under the 700 ps limit |
+| tail_quarter_cm_ratio | spec:cm_ratio | miss. cm_ratio stays at 1.21 at ss_hot, and every sign check holds |
+| boost_min_width | `make netlist` | caught. The sizes reader refuses the split |
+| boost_gate_open | lvs | caught. CLK lacks the two boost gates, which form a net of their own |
+| boost_gate_open_decision_time | spec:decision_time | caught, with 797 ps at ss_cold |
+| boost_gate_open_cm_ratio | spec:cm_ratio | caught, with 3.27 at ss_cold |
+| metal_spacing | drc | caught, in the KLayout deck and in Magic's rules |
 
-The planned catch of boost_min_width by spec:cm_ratio stays unmet, as the schematic probe above shows, and its row stays on the pending list.
+The planned catch of boost_min_width by spec:cm_ratio stays unmet, as the schematic probe above shows. Its row and the two tail_quarter rows stay on the pending list.

@@ -53,3 +53,16 @@ The extracted cell of S6 was far slower than its schematic, because the wiring a
 | S6 input 0.75 | input and boost at 0.75 um fingers | 630 | 645 | 508 | 414 |
 
 S6 met the decision-time limit of 700 ps by 2 % at ss_hot. We widened the latch pair, which buys 20 % of margin for 37 fJ, on the schematic too (282 fJ at ff_hot). The energy row is missed either way, and the wiring is where it has to be won.
+
+## Sign-off figures
+
+`signoff run signoff/sky130.toml` on the tree of commit 692725f, whose generator carries less metal on the device strips than that of commit 4ce4d76. Figures of the extracted cell, rows at the nominal 1.8 V.
+
+| Corner | tdec_ps | tdec_low_ps | tdec_high_ps | cm_ratio | energy_fj | energy_clock_fj | leakage_na | leakage_high_na |
+|---|---|---|---|---|---|---|---|---|
+| tt | 443 | 461 | 431 | 1.13 | 356 | 237 | 0.12 | 7.0 |
+| ss_cold | 527 | 551 | 509 | 1.20 | 327 | 230 | 0.10 | 0.05 |
+| ss_hot | 540 | 563 | 524 | 1.21 | 360 | 235 | 0.22 | 10.8 |
+| ff_hot | 379 | 394 | 364 | 1.11 | 394 | 245 | 3.78 | 782 |
+
+The supply range, a stretch row, gives 727 ps at ss_cold and 686 ps at ss_hot at 1.62 V, with cm_ratio 1.29 and 1.28, and 492 fJ at ff_hot at 1.98 V. The bounding box is 309.5 um². Energy misses its limit at every corner and stays on the pending list. The clock-high leakage, a stretch row, misses 200 nA at ff_hot through the off LVT latch NMOS, as the plan expects.
