@@ -29,9 +29,9 @@ We expect the offset row to be missed. The boost devices carry most of the curre
 
 ## Variants
 
-Each variant changes the sizes of variant S6 as listed. S6 is the committed sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept.
+Each variant changes the sizes of variant S6 as listed. S6 is the committed sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept. The energy came from a scratch deck that integrated the seventh period after 100 ns of idle, before `benches/energy.sp` existed. On S6 the two agree within 0.1 fJ.
 
-| Variant | Change against the committed sizes | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
+| Variant | Change against S6 | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
 |---|---|---|---|---|---|
 | wide | tail 2 × 4 × 2.0 um; input and boost 1.5 um fingers; latch 1.5 um fingers; reset 1.0 um; inverters 1.0 and 2.0 um | fails in both cycles | not run | none | 437 at tt |
 | S1 | tail 2 × 4 × 1.0 um | fails after idle | fails after idle | 416 | 225 |
