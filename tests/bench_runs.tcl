@@ -67,3 +67,14 @@ proc start_cell {name cell {vdd ""}} {
         bench::run sky130 tt DECK [list CELL] $folder 0 1 VDD
     }]
 }
+
+# Runs missing_dut and garbled_deck must fail
+proc broken_run_cases {} {
+    global group
+    test $group.missing_dut_fails {
+        expect_error {ngspice*} {finish missing_dut}
+    }
+    test $group.garbled_deck_fails {
+        expect_error {ngspice*} {finish garbled_deck}
+    }
+}

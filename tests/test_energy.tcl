@@ -62,13 +62,7 @@ test energy.charge_returned_is_negative {
 }
 
 # BROKEN RUNS
-test energy.missing_dut_fails {
-    expect_error {ngspice*} {finish missing_dut}
-}
-
-test energy.garbled_deck_fails {
-    expect_error {ngspice*} {finish garbled_deck}
-}
+broken_run_cases
 
 # REAL CELL
 test energy.real_cell_in_range {

@@ -55,13 +55,7 @@ test leakage.clock_high_averaged_190_to_210 {
 }
 
 # BROKEN RUNS
-test leakage.missing_dut_fails {
-    expect_error {ngspice*} {finish missing_dut}
-}
-
-test leakage.garbled_deck_fails {
-    expect_error {ngspice*} {finish garbled_deck}
-}
+broken_run_cases
 
 # REAL CELL
 test leakage.real_cell_in_range {
