@@ -4,10 +4,31 @@ SKY130_SIZES := design/sky130/strongarm_boosted.sizes.tcl
 SKY130_NETLIST := build/sky130/strongarm_boosted.spice
 SKY130_GDS := build/sky130/strongarm_boosted.gds
 
-.PHONY: all netlist layout signoff test unit
+.PHONY: all tables gmid-report netlist layout signoff test unit
 .DELETE_ON_ERROR:
 
-all: signoff
+all: tables signoff
+
+# GM/ID TABLES
+# One ngspice run of one thread for each table and each AVT fit, as many at once as there are cores
+JOBS ?= $(shell nproc)
+GMID_SOURCES := gmid/sweep.tcl gmid/mismatch.tcl sizer/ngspice.tcl sizer/sizes.tcl emit/netlist.tcl \
+	benches/run.tcl $(wildcard kits/*.tcl) $(wildcard signoff/*.limits.toml)
+
+tables:
+	tables=$$(tclsh gmid/sweep.tcl targets) && fits=$$(tclsh gmid/mismatch.tcl targets) \
+		&& $(MAKE) --no-print-directory -j$(JOBS) $$tables $$fits
+
+build/gmid/%.tsv: $(GMID_SOURCES)
+	tclsh gmid/sweep.tcl table $@
+
+build/gmid/%.avt: $(GMID_SOURCES)
+	tclsh gmid/mismatch.tcl fit $@
+
+# Characteristic figures of every device at tt, for doc/gmid.md
+gmid-report: tables
+	tclsh gmid/report.tcl > build/gmid/report.md
+	cat build/gmid/report.md
 
 # NETLISTS
 netlist: $(SKY130_NETLIST)
@@ -36,7 +57,7 @@ signoff: netlist layout
 	exit $$status
 
 # TESTS
-unit:
+unit: tables
 	tclsh tests/run.tcl
 
 test: unit signoff

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Plain ngspice path: runs a bench deck on a cell netlist at one corner of the locked limits
 
-source [file join [file dirname [file normalize [info script]]] .. sizer sizes.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizer ngspice.tcl]
 
 namespace eval bench {}
 
@@ -84,8 +84,7 @@ proc bench::run {kitname corner deck cells folder {mismatch 0} {seed 1} {vdd ""}
     close $channel
     set title [lindex $body 0]
     set body [lrange $body 1 end]
-    set section [dict get $point process][expr {$mismatch ? "_mm" : ""}]
-    set lines [list $title ".lib [dict get $kit model_library] $section" \
+    set lines [list $title [ngspice::library $kit [dict get $point process] $mismatch] \
         ".option seed=$seed" ".temp [dict get $point temp]"]
     foreach path $cells {
         if {![file readable $path]} {
@@ -100,29 +99,7 @@ proc bench::run {kitname corner deck cells folder {mismatch 0} {seed 1} {vdd ""}
     set channel [open [file join $folder bench.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\n[dict get $kit spiceinit]"
-    close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b bench.sp >& run.log} message]
-    cd $here
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
-    if {$failed} {
-        error "ngspice failed in $folder: [string range $message 0 200]"
-    }
-    # A failed measure is the deck's to judge, so only other errors void the run
-    regsub -all -line {^\s*Error: measure\M.*$} $log {} checked
-    foreach pattern {{(?m)^\s*Error\M.*$} {(?m)^.*Timestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*no such command.*$} {(?m)^.*Unable to open.*$} {(?m)^.*Too (few|many) parameters.*$} {(?m)^.*could not find a valid modelname.*$}} {
-        if {[regexp $pattern $checked line]} {
-            error "ngspice in $folder: [string trim $line]"
-        }
-    }
-    if {![regexp {Doing analysis|Transient Analysis|No. of Data Rows} $log]} {
-        error "ngspice in $folder ran no analysis"
-    }
+    set log [ngspice::run $kit $folder bench.sp]
     set figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         if {[string is double -strict $value]} {

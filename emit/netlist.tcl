@@ -5,20 +5,24 @@ source [file join [file dirname [file normalize [info script]]] .. sizer sizes.t
 
 namespace eval netlist {}
 
-# One kit device, with the junction areas of a drawn device whose drains sit between fingers
+# One kit device, with the junction areas of a drawn device whose drains sit between fingers.
+# A kit with no diffusion length leaves the junctions to its model.
 proc netlist::device {kit name model nets w l fingers} {
     set spice [dict get [dict get $kit models] $model spice]
     set diffusion [dict get $kit diffusion_um]
     set width [expr {$w * $fingers}]
+    set unit [dict get $kit length_unit]
+    set area_unit [dict get $kit area_unit]
+    set line "X$name $nets $spice w=[format %.6g $width]$unit l=$l$unit [dict get $kit finger_key]=$fingers"
+    if {$diffusion eq ""} {
+        return $line
+    }
     set drains [expr {($fingers + 1) / 2}]
     set sources [expr {$fingers / 2 + 1}]
     set area_d [format %.6g [expr {$drains * $w * $diffusion}]]
     set area_s [format %.6g [expr {$sources * $w * $diffusion}]]
     set perimeter_d [format %.6g [expr {2 * $drains * ($w + $diffusion)}]]
     set perimeter_s [format %.6g [expr {2 * $sources * ($w + $diffusion)}]]
-    set unit [dict get $kit length_unit]
-    set area_unit [dict get $kit area_unit]
-    set line "X$name $nets $spice w=[format %.6g $width]$unit l=$l$unit nf=$fingers"
     append line " ad=$area_d$area_unit as=$area_s$area_unit pd=$perimeter_d$unit ps=$perimeter_s$unit"
     return $line
 }

@@ -23,6 +23,33 @@ set kit(area_unit) ""
 
 # Diffusion length beside a gate, for the junction areas of the schematic
 set kit(diffusion_um) 0.29
+set kit(finger_key) nf
+
+# SIMULATION
+# Library sections by process, without and with mismatch
+set kit(model_sections) {tt tt ss ss ff ff sf sf fs fs}
+set kit(mismatch_sections) {tt tt_mm ss ss_mm ff ff_mm sf sf_mm fs fs_mm}
+# Device letter inside the kit's subcircuits, as in @m.xa.msky130_fd_pr__nfet_01v8[gm]
+set kit(device_letter) m
+# Operating-point values that the model gives, and the table columns made of them, in SI units.
+# BSIM4 gives cgd as dQg/dVd, which is negative, and no overlap in cgg, cgd or cdd; the gm/ID sweep adds
+# the overlap that an AC run finds at one bias point.
+set kit(operating_point) {id gm gds vth cgg cgd cdd capbd}
+set kit(table_terms) {
+    id  {abs($id)}
+    gm  {$gm}
+    gds {$gds}
+    vt  {abs($vth)}
+    cgg {$cgg}
+    cgd {-$cgd}
+    cdd {$cdd + $capbd}
+}
+
+# gm/ID TABLES
+# Lengths in um, from each device's minimum up; finger width in um
+set kit(table_lengths) {0.15 0.18 0.25 0.3 0.35 0.4 0.5 0.6 0.7 1.0 1.5 2.0}
+set kit(table_finger_width) 1.0
+set kit(table_fingers) 2
 
 # LAYOUT RULES
 # Values in um, from the kit's Magic technology (full DRC style) and its Magic device generators.

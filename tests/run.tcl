@@ -85,7 +85,10 @@ set framework {
 set passed 0
 set failed 0
 set seen {}
-foreach path [lsort [glob -nocomplain tests/test_*.tcl]] {
+# A word on the command line runs only the files whose names hold it, and then known misses of other files
+# are not looked for
+set only [lindex $argv 0]
+foreach path [lsort [glob -nocomplain tests/test_*$only*.tcl]] {
     set child [interp create]
     interp eval $child [list set ::misses $misses]
     interp eval $child $framework
@@ -100,7 +103,7 @@ foreach path [lsort [glob -nocomplain tests/test_*.tcl]] {
     interp delete $child
 }
 foreach name [dict keys $misses] {
-    if {$name ni $seen} {
+    if {$only eq "" && $name ni $seen} {
         puts "FAIL $name: listed in tests/misses but no such case"
         incr failed
     }

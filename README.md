@@ -8,8 +8,10 @@ Two commands do all of it on a fresh machine, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the netlists, draws the layouts and runs `signoff run` on both kits |
-| `make test` | runs the unit tests, then the same sign-off |
+| `make` | builds the gm/ID tables, writes the netlists, draws the layouts and runs `signoff run` on both kits |
+| `make test` | builds the gm/ID tables, runs the unit tests, then the same sign-off |
+
+`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -23,8 +25,9 @@ The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netg
 
 | Folder | Contents |
 |---|---|
-| sizer/ | the sizes file reader |
-| kits/ | one Tcl file for each kit: device names, model headers and layout rules |
+| gmid/ | the gm/ID sweeps, the table reader and interpolation, and the Pelgrom fit |
+| sizer/ | the sizes file reader and the ngspice runner that every simulation shares |
+| kits/ | one Tcl file for each kit: device names, model headers, table grids and layout rules |
 | emit/ | the netlist writer |
 | layout/ | the Magic Tcl layout generator |
 | benches/ | ngspice decks of the benches, and the plain ngspice path `benches/run.tcl` |
