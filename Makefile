@@ -15,8 +15,10 @@ JOBS ?= $(shell nproc)
 GMID_SOURCES := gmid/sweep.tcl gmid/mismatch.tcl sizer/ngspice.tcl sizer/sizes.tcl emit/netlist.tcl \
 	benches/run.tcl $(wildcard kits/*.tcl) $(wildcard signoff/*.limits.toml)
 
+# An empty list would make the default goal, so it fails here
 tables:
 	tables=$$(tclsh gmid/sweep.tcl targets) && fits=$$(tclsh gmid/mismatch.tcl targets) \
+		&& test -n "$$tables" && test -n "$$fits" \
 		&& $(MAKE) --no-print-directory -j$(JOBS) $$tables $$fits
 
 build/gmid/%.tsv: $(GMID_SOURCES)
