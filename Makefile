@@ -12,7 +12,7 @@ all: tables signoff
 # GM/ID TABLES
 # One ngspice run of one thread for each table and each AVT fit, as many at once as there are cores
 JOBS ?= $(shell nproc)
-GMID_SOURCES := gmid/sweep.tcl gmid/mismatch.tcl sizer/ngspice.tcl sizer/sizes.tcl emit/netlist.tcl \
+GMID_SOURCES := gmid/sweep.tcl gmid/mismatch.tcl gmid/table.tcl sizer/ngspice.tcl sizer/sizes.tcl emit/netlist.tcl \
 	benches/run.tcl $(wildcard kits/*.tcl) $(wildcard signoff/*.limits.toml)
 
 # An empty list would make the default goal, so it fails here

@@ -5,6 +5,7 @@ set gmid_here [file dirname [file normalize [info script]]]
 source [file join $gmid_here .. sizer ngspice.tcl]
 source [file join $gmid_here .. benches run.tcl]
 source [file join $gmid_here .. emit netlist.tcl]
+source [file join $gmid_here table.tcl]
 
 namespace eval gmid {
     # Gate areas of the fit as {width length} in um: a narrow pair at the device's minimum length and a wide
@@ -26,12 +27,8 @@ proc gmid::avt_path {kitname device} {
 proc gmid::pairs {kitname device width length pairs seed folder} {
     variable square_current
     variable mismatch_corner
-    set kit [sizes::kit $kitname]
-    set models [dict get $kit models]
-    if {![dict exists $models $device]} {
-        error "kit $kitname has no device $device"
-    }
-    set model [dict get $models $device]
+    set kit [kit $kitname $device]
+    set model [dict get $kit models $device]
     foreach value [list $width $length] least [list [dict get $model min_w] [dict get $model min_l]] {
         if {![string is double -strict $value] || $value < $least - 1e-9} {
             error "$device: size $value um is below the kit's $least um"
@@ -155,10 +152,7 @@ proc gmid::mismatch {kitname device folder} {
     variable fit_areas
     variable fit_pairs
     variable fit_seeds
-    set kit [sizes::kit $kitname]
-    if {![dict exists [dict get $kit models] $device]} {
-        error "kit $kitname has no device $device"
-    }
+    set kit [kit $kitname $device]
     set least [dict get $kit models $device min_l]
     set areas {}
     foreach area $fit_areas seed $fit_seeds {
@@ -246,19 +240,14 @@ proc gmid::read_avt {path} {
 
 # AVT of a device, after checking that the kit and device exist on this machine
 proc gmid::avt {kitname device} {
-    set kit [sizes::kit $kitname]
-    if {![dict exists [dict get $kit models] $device]} {
-        error "kit $kitname has no device $device"
-    }
+    kit $kitname $device
     return [dict get [read_avt [avt_path $kitname $device]] avt_mv_um]
 }
 
 # Every AVT file that make builds
 proc gmid::avt_targets {} {
     set paths {}
-    foreach file [lsort [glob -directory [file join $sizes::root kits] *.tcl]] {
-        set kit [sizes::kit [file rootname [file tail $file]]]
-        if {![dict exists $kit table_lengths]} continue
+    foreach kit [table_kits] {
         foreach device [dict keys [dict get $kit models]] {
             lappend paths [avt_path [dict get $kit name] $device]
         }

@@ -2,7 +2,6 @@
 # Characteristic figures of every table device at tt, as Markdown tables
 
 set gmid_here [file dirname [file normalize [info script]]]
-source [file join $gmid_here table.tcl]
 source [file join $gmid_here mismatch.tcl]
 
 namespace eval gmid {

@@ -5,6 +5,7 @@ set gmid_here [file dirname [file normalize [info script]]]
 source [file join $gmid_here .. sizer ngspice.tcl]
 source [file join $gmid_here .. benches run.tcl]
 source [file join $gmid_here .. emit netlist.tcl]
+source [file join $gmid_here table.tcl]
 
 namespace eval gmid {
     variable columns {l vds vsb vgs id_w gm_id gds_id vt cgg_w cgd_w cdd_w}
@@ -17,18 +18,9 @@ proc gmid::path {kitname device corner} {
     return [file join $sizes::root build gmid $kitname $device.$corner.tsv]
 }
 
-# Model entry of a device of the kit
-proc gmid::device {kit device} {
-    set models [dict get $kit models]
-    if {![dict exists $models $device]} {
-        error "kit [dict get $kit name] has no device $device"
-    }
-    return [dict get $models $device]
-}
-
 # Axes of the sweep: lengths from the kit, supply and temperature from the corner of the locked limits
 proc gmid::grid {kit device corner} {
-    set model [device $kit $device]
+    set model [dict get [kit [dict get $kit name] $device] models $device]
     set limits [file join $sizes::root signoff [dict get $kit name].limits.toml]
     set corners [bench::corners $limits]
     if {![dict exists $corners $corner]} {
@@ -170,7 +162,7 @@ proc gmid::terms {kit values} {
 # RUN
 # Runs the sweep in folder; returns the table rows in the order of gmid::columns
 proc gmid::sweep {kitname device corner folder} {
-    set kit [sizes::kit $kitname]
+    set kit [kit $kitname $device]
     set grid [grid $kit $device $corner]
     file delete -force $folder
     file mkdir $folder
@@ -263,9 +255,7 @@ proc gmid::write {path grid rows} {
 # Every table that make builds: each device of each kit with table lengths, at each corner of its limits
 proc gmid::targets {} {
     set paths {}
-    foreach file [lsort [glob -directory [file join $sizes::root kits] *.tcl]] {
-        set kit [sizes::kit [file rootname [file tail $file]]]
-        if {![dict exists $kit table_lengths]} continue
+    foreach kit [table_kits] {
         set corners [bench::corners [file join $sizes::root signoff [dict get $kit name].limits.toml]]
         foreach device [dict keys [dict get $kit models]] {
             foreach corner [dict keys $corners] {

@@ -7,12 +7,31 @@ namespace eval gmid {
     variable header_keys {kit device corner process vdd temp width fingers lengths vds vsb vgs_step points}
 }
 
-# Table of a device at a corner, after checking that the kit and device exist on this machine
-proc gmid::table {kitname device corner} {
+# KITS
+# A kit that has this device, on this machine
+proc gmid::kit {kitname device} {
     set kit [sizes::kit $kitname]
     if {![dict exists [dict get $kit models] $device]} {
         error "kit $kitname has no device $device"
     }
+    return $kit
+}
+
+# Every kit that has table settings
+proc gmid::table_kits {} {
+    set kits {}
+    foreach file [lsort [glob -directory [file join $sizes::root kits] *.tcl]] {
+        set kit [sizes::kit [file rootname [file tail $file]]]
+        if {[dict exists $kit table_lengths]} {
+            lappend kits $kit
+        }
+    }
+    return $kits
+}
+
+# Table of a device at a corner
+proc gmid::table {kitname device corner} {
+    kit $kitname $device
     return [load [file join $sizes::root build gmid $kitname $device.$corner.tsv]]
 }
 
