@@ -4,7 +4,7 @@ SKY130_SIZES := design/sky130/strongarm_boosted.sizes.tcl
 SKY130_NETLIST := build/sky130/strongarm_boosted.spice
 SKY130_GDS := build/sky130/strongarm_boosted.gds
 
-.PHONY: all tables gmid-report netlist layout signoff test unit
+.PHONY: all tables gmid-report netlist layout signoff test unit predictions
 .DELETE_ON_ERROR:
 
 all: tables signoff
@@ -47,6 +47,29 @@ $(SKY130_GDS): $(SKY130_SIZES) layout/generate.tcl sizer/sizes.tcl kits/sky130.t
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/generate.tcl > build/sky130/layout.log 2>&1 \
 		|| { tail -20 build/sky130/layout.log; exit 1; }
 	test -s $@
+
+# WIRING
+# Run outside CI; sizer/wiring/sky130.tsv is committed. The variants go one at a time, because signoff extract
+# writes every cell to build/extracted/, and the committed cell goes last so that its extraction is what stays there.
+.PHONY: wiring
+WIRING_SIZES := $(sort $(wildcard sizer/wiring/sky130/*.sizes.tcl)) $(SKY130_SIZES)
+
+wiring:
+	rm -rf build/wiring/sky130
+	for sizes in $(WIRING_SIZES); do \
+		folder=build/wiring/sky130/$$(basename $$sizes .sizes.tcl); mkdir -p $$folder; \
+		LAYOUT_SIZES=$$sizes LAYOUT_VARIANT=boosted LAYOUT_GDS=$$folder/strongarm_boosted.gds \
+			magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/generate.tcl > $$folder/layout.log 2>&1 \
+			|| { tail -20 $$folder/layout.log; exit 1; }; \
+		tclsh sizer/wiring.tcl measure $$sizes $$folder > /dev/null || exit 1; \
+	done
+	tclsh sizer/wiring.tcl fit sky130 build/wiring/sky130 $(WIRING_SIZES)
+
+# PREDICTIONS
+# The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md. It runs
+# outside CI, because the table is compared and never gated.
+predictions: tables netlist layout
+	tclsh sizer/predictions.tcl $(SKY130_SIZES) doc/predictions.template.md doc/predictions.md
 
 # SIGNOFF
 # Both kits run even when the first fails, so that CI prints both verdicts.

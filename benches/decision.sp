@@ -1,84 +1,114 @@
 Decision time of the StrongARM comparator at three common modes, after idle and in a steady cycle
 
 * SETTINGS
-* The first edge comes after CLK has been low for 100 ns, and the steady cycle is the sixth edge.
+* Idle is the DC operating point with CLK low, an endless hold. The first edge comes at 1 ns, and the steady
+* cycle is the sixth edge. Keep gmin at 1e-17 or less: the default 1e-12 S holds the tail node up to 0.2 V
+* below where a long idle leaves it, and a high tail is what makes the first edge slow or wrong.
+* One cell is run once for each case, because ngspice found no operating point at gmin 1e-17 for five
+* cells in one circuit at ss_cold, though it found one for each cell alone.
+.option gmin=1e-17 itl1=1000
 .param vdd=1.8
 .param vin=1m
-.param vsign=100m
+.param vcm=0.5
 .param period=4n
 .param edge=50p
-.param idle=100n
+.param first_edge=1n
 
 * SOURCES
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VCLK clk 0 PULSE(0 {vdd} {idle} {edge} {edge} {period/2-edge} {period})
-VINP_MID inp_mid 0 {0.5*vdd+vin/2}
-VINN_MID inn_mid 0 {0.5*vdd-vin/2}
-VINP_LOW inp_low 0 {0.45*vdd+vin/2}
-VINN_LOW inn_low 0 {0.45*vdd-vin/2}
-VINP_HIGH inp_high 0 {0.85*vdd+vin/2}
-VINN_HIGH inn_high 0 {0.85*vdd-vin/2}
-VINP_PLUS inp_plus 0 {0.45*vdd+vsign/2}
-VINN_PLUS inn_plus 0 {0.45*vdd-vsign/2}
-VINP_MINUS inp_minus 0 {0.45*vdd-vsign/2}
-VINN_MINUS inn_minus 0 {0.45*vdd+vsign/2}
+VCLK clk 0 PULSE(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+VINP inp 0 {vcm*vdd+vin/2}
+VINN inn 0 {vcm*vdd-vin/2}
 
-* CELLS
-* Each cell's outputs are named by the output that must rise, so the negative input has them crossed.
-XMID clk inp_mid inn_mid right_mid other_mid vdd vss strongarm_boosted
-XLOW clk inp_low inn_low right_low other_low vdd vss strongarm_boosted
-XHIGH clk inp_high inn_high right_high other_high vdd vss strongarm_boosted
-XPLUS clk inp_plus inn_plus right_plus other_plus vdd vss strongarm_boosted
-XMINUS clk inp_minus inn_minus other_minus right_minus vdd vss strongarm_boosted
-
-* LOADS
-CMIDR right_mid 0 20f
-CMIDO other_mid 0 20f
-CLOWR right_low 0 20f
-CLOWO other_low 0 20f
-CHIGHR right_high 0 20f
-CHIGHO other_high 0 20f
-CPLUSR right_plus 0 20f
-CPLUSO other_plus 0 20f
-CMINUSR right_minus 0 20f
-CMINUSO other_minus 0 20f
+* CELL
+XDUT clk inp inn outp outn vdd vss strongarm_boosted
+CLOADP outp 0 20f
+CLOADN outn 0 20f
 
 .control
 set num_threads=1
-tran 1p 124n 0 10p
+* The tiny gmin needs 100 steps of spice3 gmin stepping on the extracted cell at ss_cold. ngspice's transient
+* fallback, a 10 us ramp, stays on for a gate that floats, as under the fault boost_gate_open, which has no DC
+* solution. Its ramp leaves a tail far below where idle does, so signoff notes each run that needed it, and
+* tests/test_decision_idle.tcl fails when the committed cell needs it.
+optran 1 100 1 100n 10u 0
+
+* CASES
+* 1 mV at VCM = 0.5, 0.45 and 0.85 VDD, and +100 mV and -100 mV at 0.45 VDD. Each case's right output
+* is the one that must rise: OUTP for a positive input, OUTN for a negative one.
+* Vectors are filled one element at a time, because compose read 0.1 as 0.
+let common_modes = vector(5)
+let common_modes[0] = 0.5
+let common_modes[1] = 0.45
+let common_modes[2] = 0.85
+let common_modes[3] = 0.45
+let common_modes[4] = 0.45
+let inputs = vector(5)
+let inputs[0] = 1e-3
+let inputs[1] = 1e-3
+let inputs[2] = 1e-3
+let inputs[3] = 0.1
+let inputs[4] = -0.1
+let times = vector(10)
+let index = 0
+foreach case mid low high plus minus
+  let volts = common_modes[index]
+  set common_mode = "$&volts"
+  let volts = inputs[index]
+  set input = "$&volts"
+  alterparam vcm = $common_mode
+  alterparam vin = $input
+  reset
+  tran 1p 24.5n 0 10p
 
 * CYCLES
 * A decision counts when the right output crosses VDD/2 within the high phase and the other stays below.
-let half = 0.5 * v(vdd)[0]
-let high_phase = 2n - 50p
-let starts = vector(2)
-let starts[0] = 100n - 100p
-let starts[1] = 100n + 5 * 4n - 100p
-
-foreach cell mid low high plus minus
-  let times = vector(2)
+  let half = 0.5 * v(vdd)[0]
+  let high_phase = 2n - 50p
+  let starts = vector(2)
+  let starts[0] = 1n - 100p
+  let starts[1] = 1n + 5 * 4n - 100p
+  if $input gt 0
+    let right = v(outp)
+    let other = v(outn)
+  else
+    let right = v(outn)
+    let other = v(outp)
+  end
   let cycle = 0
   while cycle lt 2
     let start = starts[cycle]
     let stop = start + 100p + high_phase
     let delay = -1
     let other_peak = 0
-    meas tran delay TRIG v(clk) VAL=$&half RISE=1 TD=$&start TARG v(right_$cell) VAL=$&half RISE=1 TD=$&start
-    meas tran other_peak MAX v(other_$cell) FROM=$&start TO=$&stop
+    meas tran delay TRIG v(clk) VAL=$&half RISE=1 TD=$&start TARG right VAL=$&half RISE=1 TD=$&start
+    meas tran other_peak MAX other FROM=$&start TO=$&stop
     if delay lt 0 or delay gt high_phase or other_peak gt half
-      echo "decision: cell $cell gave no valid decision in cycle $&cycle"
+      echo "decision: cell $case gave no valid decision in cycle $&cycle"
       let delay = -1
     end
-    let times[cycle] = delay
+    if cycle eq 0
+      set first = "$&delay"
+    else
+      set steady = "$&delay"
+    end
     let cycle = cycle + 1
   end
-  let times_$cell = times
+  destroy all
+  let times[2 * index] = $first
+  let times[2 * index + 1] = $steady
+  let index = index + 1
 end
 
 * FIGURES
 * The ratio is taken cycle by cycle and the greater printed, so that a slow first decision at high common
 * mode cannot hide a steady-cycle ratio above the limit.
+let times_mid = times[0,1]
+let times_low = times[2,3]
+let times_high = times[4,5]
+let times_plus = times[6,7]
+let times_minus = times[8,9]
 let valid_mid = times_mid[0] gt 0 and times_mid[1] gt 0
 let valid_low = times_low[0] gt 0 and times_low[1] gt 0
 let valid_high = times_high[0] gt 0 and times_high[1] gt 0

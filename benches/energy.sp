@@ -3,6 +3,8 @@ Energy per comparison of the StrongARM comparator, drawn from VDD and by the clo
 * SETTINGS
 * Three periods settle the cell, and the fourth is measured. Its window starts 0.1 ns before the edge at 16 ns,
 * because INTEG starts at the first time point after FROM and would lose the start of the edge.
+* The start is the operating point with CLK low, solved at gmin 1e-17 as in the decision bench.
+.option gmin=1e-17 itl1=1000
 .param vdd=1.8
 .param vin=1m
 .param period=4n
@@ -22,6 +24,11 @@ CLOADN outn 0 20f
 
 .control
 set num_threads=1
+* The tiny gmin needs 100 steps of spice3 gmin stepping on the extracted cell at ss_cold. ngspice's transient
+* fallback, a 10 us ramp, stays on for a gate that floats, as under the fault boost_gate_open, which has no DC
+* solution. Its ramp leaves a tail far below where idle does, so signoff notes each run that needed it, and
+* tests/test_decision_idle.tcl fails when the committed cell needs it.
+optran 1 100 1 100n 10u 0
 tran 1p 21n 0 10p
 
 * FIGURES

@@ -4,6 +4,8 @@ Leakage of the StrongARM comparator with the clock stopped low and stopped high
 * The clock-low figure is the operating point, the end of an endless hold. With CLK high a DC
 * operating point can land on the metastable state, so the cell decides 1 mV and holds CLK high for 200 ns.
 * The currents are averaged over the last 20 ns, because a single time point carries the solver's noise.
+* Keep gmin at 1e-17 or less, so that the operating point is where a long idle ends and not the solver's leak.
+.option gmin=1e-17 itl1=1000
 .param vdd=1.8
 .param vin=1m
 .param edge=50p
@@ -30,6 +32,11 @@ CLOWN outn_low 0 20f
 
 .control
 set num_threads=1
+* The tiny gmin needs 100 steps of spice3 gmin stepping on the extracted cell at ss_cold. ngspice's transient
+* fallback, a 10 us ramp, stays on for a gate that floats, as under the fault boost_gate_open, which has no DC
+* solution. Its ramp leaves a tail far below where idle does, so signoff notes each run that needed it, and
+* tests/test_decision_idle.tcl fails when the committed cell needs it.
+optran 1 100 1 100n 10u 0
 
 * CLOCK LOW
 op

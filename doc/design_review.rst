@@ -48,16 +48,19 @@ review's scale of severity.
        type. The offset of the boosted cell is the project's central study.
      - Engine sensitivities against one gate-shift run each for the boost
        and latch NMOS pairs. Offset Monte Carlo of both variants.
-     - no. The engine sensitivities and the offset Monte Carlo are not
-       built, and the offset bench stands in the pending list.
+     - partly. The offset bench runs 40 samples of the extracted cell in
+       every signoff run, and the offset model's sensitivities come from the
+       phase model, calibrated by gate-shift runs (finding E1). The standard
+       cell's Monte Carlo is not built.
    * - R3
      - high
      - With CLK parked low the tail node charges to about VCM - VT, and the
        first edge after idle is slower (930 ps against 682 ps steady at
        ss_cold for one sizing). At VCM = 0.45 VDD the boosted cell raised the
        wrong output after idle for inputs up to 100 mV.
-     - The decision bench measures the first edge after CLK has been low for
-       100 ns and the steady sixth edge, and prints the worse. A wrong output,
+     - The decision bench measures the first edge after idle, the DC
+       operating point with CLK low (finding E4), and the steady sixth edge,
+       and prints the worse. A wrong output,
        or both outputs crossing VDD/2 in one cycle, voids the figure. The
        bench also checks the sign at that common mode and amplitude. The
        engine accepts a candidate only after a schematic run at ss_cold
@@ -167,8 +170,10 @@ review's scale of severity.
        the bound, so the sigma came out low.
      - The offset search spans ±150 mV in at least 12 steps, and a sample
        that ends at the bound gives no value.
-     - A unit case whose sample reaches the bound, which must fail.
-     - no. The offset bench is not built.
+     - tests/test_offset.tcl: a shift of 160 mV in series with INP, just
+       past the bound, and one of 200 mV, which give no value, beside one of
+       140 mV, which gives −140 mV.
+     - yes
    * - S1
      - high
      - When CLK rises the reset PMOS open and leave their thermal noise on
@@ -195,4 +200,85 @@ review's scale of severity.
      - Fixed. The decision bench takes the ratio cycle by cycle and prints
        the greater.
      - A unit case with the case's times, which must give the steady ratio.
+     - yes
+
+Review of the engine step, project record
+=========================================
+
+The findings E1 to E5 of "Design review of the plan", section "Review of
+the engine step", with what we do about each. The failing cases give the
+review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 20 13
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Exists yet
+   * - E1
+     - high
+     - A gate-shift run per device pair for every candidate of a grid of
+       some 354,000 candidates costs over 2,000 CPU-hours, so the grid would
+       be ranked with no offset, and a test at one schematic cannot show a
+       model that fails away from it.
+     - The offset model takes each pair's Pelgrom sigma from the fitted AVT
+       and its sensitivity from the phase model (input 1, boost from its
+       share of the gm, latch from the integration gain). Gate-shift runs
+       on a few points calibrate the sensitivities, and the model itself
+       runs no ngspice.
+     - The offset model against six schematic runs of 40 samples, each
+       within 25 %, in tests/test_offset_model.tcl.
+     - yes. The six runs and the model's figures are in
+       tests/cases/offset_model.
+   * - E2
+     - high
+     - Two-core CI has no slack. The noise row on the extracted cell costs
+       about 48 CPU-minutes on SKY130 and 26 on SG13G2, and rebuilding the
+       engine's sizes in CI reruns its ngspice checks.
+     - Every bench starts from its operating point. A decision run on the
+       extracted cell fell from about 315 s to about 45 s, and the fault
+       entries from 1316 s to about 200 s on 8 cores. The budget is kept in
+       CPU-minutes per stage and measured at every step.
+     - ``.ci/run`` timed on all cores and pinned to two cores, with the
+       CPU-minutes of each stage, in each closing note.
+     - yes, for this step. The noise bench and ``make size`` are not built.
+   * - E3
+     - high
+     - The wiring model read the extracted netlist of the drawn cell, but
+       ``make size`` runs before layout, and build output is never
+       committed.
+     - A per-kit wiring table, fitted from several drawn and extracted
+       variants by ``make wiring`` and committed with its generator. The
+       engine reads only that table.
+     - The table against a drawn variant that is not in the fit, in
+       tests/test_wiring.tcl, and the committed cell's node capacitances
+       against its extraction in our note "Predictions against ngspice".
+     - yes
+   * - E4
+     - high
+     - With ngspice's default gmin of 1e-12 S the tail node of the first
+       cell sat at 0.475 V at ss_cold and VCM = 0.45 VDD, against 0.669 V
+       at gmin 1e-18, where an idle of milliseconds ends.
+     - Every bench that waits for idle solves its operating point at gmin
+       1e-17. The tail node of the committed cell then sits at 0.665 V,
+       3.5 mV from its value at 1e-18.
+     - tests/test_decision_idle.tcl: the tail at idle against its value at
+       gmin 1e-18 within 5 mV, the default gmin caught by the same check,
+       and the sign check at 0.45 VDD at ss_cold on a tail of 2 units of 3
+       fingers of 1 µm, which decides wrong after idle, beside one of 4
+       fingers, which passes.
+     - yes
+   * - E5
+     - medium
+     - Mismatch is sampled only at tt, but at ss_cold the integration gain
+       falls, and the latch term, about 70 % of the variance, grows.
+     - The project's configuration adds the stretch row
+       offset_sigma_ss_cold, 40 samples at ss_cold, and the offset model
+       is calibrated at ss_cold as well as at tt.
+     - The stretch row in every signoff run. The calibration points of the
+       offset model.
      - yes

@@ -40,7 +40,7 @@ proc gmid::grid {kit device corner} {
         error "corner $corner: VDD $vdd is not a whole number of $step V steps"
     }
     set vds [lmap share {0 0.25 0.5 0.75 1} {format %.6g [expr {$share ? $share * $vdd : 0.05}]}]
-    set vsb [lmap share {0 0.25 0.5} {format %.6g [expr {$share * $vdd}]}]
+    set vsb [lmap share {0 0.25 0.5 0.75 1} {format %.6g [expr {$share * $vdd}]}]
     return [dict create kit [dict get $kit name] device $device corner $corner \
         process [dict get $point process] vdd $vdd temp [dict get $point temp] \
         type [dict get $model type] spice [dict get $model spice] \

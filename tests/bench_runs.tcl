@@ -8,6 +8,15 @@ set prelude {
     source emit/netlist.tcl
     proc read_file {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
     proc write_file {path text} { set channel [open $path w]; puts -nonewline $channel $text; close $channel }
+    # The real cell of a sizes file under the name strongarm_boosted_real, for a wrapper in tests/cases
+    proc write_real_cell {sizes_path path} {
+        set text [netlist::write [sizes::read $sizes_path] boosted]
+        set renamed [regsub -all -line {^(\.subckt|\.ends) strongarm_boosted\M} $text {\1 strongarm_boosted_real}]
+        if {[regexp -all -line {^\.(subckt|ends) strongarm_boosted_real\M} $renamed] != 2} {
+            error "the real cell was not renamed"
+        }
+        write_file $path $renamed
+    }
 }
 
 proc start {name script} {

@@ -32,12 +32,7 @@ start real_cell [string map [list DECK $deck GOOD $good] {
 
 # The real cell is renamed to strongarm_boosted_real, which the wrapper calls with INP and INN exchanged
 start swapped_inputs [string map [list DECK $deck GOOD $good CASES $cases] {
-    set text [netlist::write [sizes::read GOOD] boosted]
-    set renamed [regsub -all -line {^(\.subckt|\.ends) strongarm_boosted\M} $text {\1 strongarm_boosted_real}]
-    if {[regexp -all -line {^\.(subckt|ends) strongarm_boosted_real\M} $renamed] != 2} {
-        error "the real cell was not renamed"
-    }
-    write_file $folder/strongarm_boosted_real.spice $renamed
+    write_real_cell GOOD $folder/strongarm_boosted_real.spice
     bench::run sky130 tt DECK [list $folder/strongarm_boosted_real.spice CASES/swapped_inputs.spice] $folder
 }]
 
@@ -45,12 +40,12 @@ start missing_dut [string map [list DECK $deck CASES $cases] {
     bench::run sky130 tt DECK [list CASES/no_dut.spice] $folder
 }]
 
-# The deck cut off inside its control block, after the line that starts the loop over cells
+# The deck cut off inside its control block, after the line that starts the loop over cases
 start cut_off_deck [string map [list DECK $deck GOOD $good] {
     set lines [split [read_file DECK] \n]
-    set last [lsearch -glob $lines {foreach cell *}]
+    set last [lsearch -glob $lines {foreach case *}]
     if {$last < 0} {
-        error "DECK has no loop over cells to cut in"
+        error "DECK has no loop over cases to cut in"
     }
     write_file $folder/cut.sp [join [lrange $lines 0 $last] \n]\n
     write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
@@ -60,7 +55,7 @@ start cut_off_deck [string map [list DECK $deck GOOD $good] {
 # The deck with its tran line misspelt as trna
 start broken_control_line [string map [list DECK $deck GOOD $good] {
     set text [read_file DECK]
-    set broken [regsub -line {^tran } $text {trna }]
+    set broken [regsub -line {^(\s*)tran } $text {\1trna }]
     if {$broken eq $text} {
         error "DECK has no tran line to break"
     }

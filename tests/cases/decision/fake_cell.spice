@@ -17,11 +17,11 @@
 * CLOCK
 * The fake follows the deck's clock parameters rather than its CLK pin, so that a decision may also come
 * after the high phase. Node since holds the time in ns since the latest CLK edge crossed VDD/2, and the
-* first edge, after the idle, crosses at idle + edge/2.
+* first edge, after the idle, crosses at first_edge + edge/2.
 * Keep every brace expression in parentheses, because ngspice pastes it into a B source as bare text.
-BSINCE since VSS V = 1e9 * (time - ({idle + edge/2}) - ({period}) * floor((time - ({idle + edge/2})) / ({period})))
-BFIRST first VSS V = time < ({idle + period}) ? 1 : 0
-BSTARTED started VSS V = time > ({idle}) ? 1 : 0
+BSINCE since VSS V = 1e9 * (time - ({first_edge + edge/2}) - ({period}) * floor((time - ({first_edge + edge/2})) / ({period})))
+BFIRST first VSS V = time < ({first_edge + period}) ? 1 : 0
+BSTARTED started VSS V = time > ({first_edge}) ? 1 : 0
 
 * DELAYS
 * The common mode picks the set, low below 0.475 VDD, high above 0.7 VDD and mid between.

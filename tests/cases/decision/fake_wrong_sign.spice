@@ -15,9 +15,9 @@
 * The fake follows the deck's clock parameters rather than its CLK pin. Node since holds the time in ns
 * since the latest CLK edge crossed VDD/2, and node edge_number counts those edges from 0.
 * Keep every brace expression in parentheses, because ngspice pastes it into a B source as bare text.
-BSINCE since VSS V = 1e9 * (time - ({idle + edge/2}) - ({period}) * floor((time - ({idle + edge/2})) / ({period})))
-BEDGE edge_number VSS V = floor((time - ({idle + edge/2})) / ({period}))
-BSTARTED started VSS V = time > ({idle}) ? 1 : 0
+BSINCE since VSS V = 1e9 * (time - ({first_edge + edge/2}) - ({period}) * floor((time - ({first_edge + edge/2})) / ({period})))
+BEDGE edge_number VSS V = floor((time - ({first_edge + edge/2})) / ({period}))
+BSTARTED started VSS V = time > ({first_edge}) ? 1 : 0
 
 * DELAY
 * The common mode picks the delay, low below 0.475 VDD, high above 0.7 VDD and mid between.

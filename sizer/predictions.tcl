@@ -1,0 +1,242 @@
+#!/usr/bin/env tclsh
+# Predicted figures of the committed cell beside ngspice on its schematic and its extracted netlist
+
+set predictions_here [file dirname [file normalize [info script]]]
+foreach file {regeneration.tcl energy.tcl offset.tcl noise.tcl wiring.tcl} {
+    source [file join $predictions_here $file]
+}
+source [file join $predictions_here .. benches run.tcl]
+
+namespace eval predictions {
+    variable samples 40
+    variable seed 1221
+    # Rows of the table: figure, corner, signoff row that holds the figure
+    variable rows {
+        tdec_ps     tt      decision_time
+        tdec_ps     ss_cold decision_time
+        cm_ratio    tt      cm_ratio
+        cm_ratio    ss_cold cm_ratio
+        offset_mv   tt      offset_sigma
+        offset_mv   ss_cold offset_sigma_ss_cold
+        energy_fj   ff_hot  energy
+        noise_mv    tt      noise
+    }
+    variable nodes {DP LP TAIL OUTP CLK INP}
+}
+
+# MODELS
+# Model figure of a row, on the schematic (wiring 0) or with the wiring table (wiring 1)
+proc predictions::model {sizes figure corner wiring} {
+    set vdd [nodes::vdd $sizes $corner]
+    switch -- $figure {
+        tdec_ps {
+            return [expr {1e12 * [regeneration::decision_time $sizes $corner [expr {$vdd / 2}] 1e-3 $wiring]}]
+        }
+        cm_ratio {
+            return [regeneration::cm_ratio $sizes $corner $wiring]
+        }
+        offset_mv {
+            return [dict get [offset::sigma $sizes $corner $wiring] sigma_mv]
+        }
+        energy_fj {
+            return [dict get [energy::predict $sizes $corner $wiring] energy_fj]
+        }
+        noise_mv {
+            return [dict get [noise::estimate $sizes $corner $wiring] noise_mv]
+        }
+        default {
+            error "no model of $figure"
+        }
+    }
+}
+
+# NGSPICE
+# Figures of signoff's values.csv as a dict of "row where" to value
+proc predictions::values {path} {
+    if {![file readable $path]} {
+        error "no values file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unknown header '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^(\w+),("[^"]*"|[^,]*),([^,]*),([^,]*),(\w+)$} $line -> row where value unit netlist]} {
+            error "$path: can't read the line '$line'"
+        }
+        set where [lindex [split [string trim $where \"] ,] 0]
+        if {![string is double -strict $value]} {
+            error "$path: row $row at $where has no value"
+        }
+        dict set values "$row $where" $value
+    }
+    return $values
+}
+
+# One signoff sim into its own folder; returns its values
+proc predictions::simulate {bench corner schematic folder} {
+    variable samples
+    variable seed
+    set command [list signoff sim signoff/sky130.toml $bench --corner $corner --out $folder]
+    if {$schematic} {
+        lappend command --schematic
+    }
+    if {$bench eq "offset"} {
+        lappend command --samples $samples --seed $seed
+    }
+    # signoff sim exits 1 when a row is missed, which is a figure here; a missing figure fails below
+    catch {exec {*}$command > $folder.log 2>@1}
+    return [values [file join $folder spec values.csv]]
+}
+
+# Figure of a row from the values of its bench and corner
+proc predictions::pick {values row corner} {
+    if {![dict exists $values "$row $corner"]} {
+        error "no figure of row $row at $corner in [dict keys $values]"
+    }
+    return [dict get $values "$row $corner"]
+}
+
+# TABLE
+proc predictions::format_value {value} {
+    if {$value eq ""} {
+        return "none yet"
+    }
+    return [format %.3g $value]
+}
+
+proc predictions::gap {model measured} {
+    if {$model eq "" || $measured eq ""} {
+        return ""
+    }
+    return [format %+.0f%% [expr {100.0 * ($model - $measured) / $measured}]]
+}
+
+proc predictions::run {sizes_path folder} {
+    variable rows
+    variable nodes
+    set sizes [sizes::read $sizes_path]
+    file delete -force $folder
+    file mkdir $folder
+
+    # CALIBRATION
+    set calibration [offset::calibrate [offset::calibration_points [dict get $sizes kit name]] $folder/calibration]
+    offset::use [dict get $calibration calibration]
+
+    # SIMULATIONS
+    set benches {tdec_ps decision cm_ratio decision offset_mv offset energy_fj energy}
+    set runs [dict create]
+    foreach {figure corner row} $rows {
+        if {![dict exists $benches $figure]} continue
+        set bench [dict get $benches $figure]
+        foreach schematic {1 0} {
+            set key "$bench $corner $schematic"
+            if {![dict exists $runs $key]} {
+                dict set runs $key [simulate $bench $corner $schematic \
+                    $folder/[join [list $bench $corner [expr {$schematic ? "schematic" : "extracted"}]] _]]
+            }
+        }
+    }
+
+    # FIGURES
+    set table {}
+    foreach {figure corner row} $rows {
+        set entry [dict create figure $figure corner $corner]
+        foreach wiring {0 1} {
+            dict set entry model_$wiring [model $sizes $figure $corner $wiring]
+        }
+        foreach schematic {1 0} {
+            set measured ""
+            if {[dict exists $benches $figure]} {
+                set measured [pick [dict get $runs "[dict get $benches $figure] $corner $schematic"] $row $corner]
+            }
+            dict set entry measured_$schematic $measured
+        }
+        lappend table $entry
+    }
+
+    # NODES
+    # The committed layout is extracted again, and each node's wiring set against the table's
+    file copy -force [file join $sizes::root build sky130 [dict get $sizes cell].gds] $folder/[dict get $sizes cell].gds
+    wiring::measure $sizes_path $folder
+    set measured [wiring::measured $folder/nodes.tsv]
+    set node_table {}
+    foreach node $nodes {
+        lappend node_table [list $node [expr {1e15 * [wiring::capacitance [dict get $sizes kit name] $sizes $node]}] \
+            [lindex [dict get $measured $node] 0]]
+    }
+    return [dict create figures $table nodes $node_table calibration $calibration]
+}
+
+# Markdown tables of a run
+proc predictions::tables {result} {
+    set lines {
+        "| Figure | Corner | Model, schematic | ngspice, schematic | Gap | Model with wiring | ngspice, extracted | Gap |"
+        "|---|---|---|---|---|---|---|---|"
+    }
+    foreach entry [dict get $result figures] {
+        dict with entry {
+            lappend lines "| $figure | $corner | [format_value $model_0] | [format_value $measured_1] | [gap $model_0 $measured_1]\
+                | [format_value $model_1] | [format_value $measured_0] | [gap $model_1 $measured_0] |"
+        }
+    }
+    set figures [join $lines \n]
+    set lines {"| Node | Wiring table (fF) | Extracted (fF) | Gap |" "|---|---|---|---|"}
+    foreach row [dict get $result nodes] {
+        lassign $row node table extracted
+        lappend lines "| $node | [format %.2f $table] | [format %.2f $extracted] | [gap $table $extracted] |"
+    }
+    set node_lines [join $lines \n]
+    set lines {"| Point | Pair | Measured | Model |" "|---|---|---|---|"}
+    foreach point [dict get $result calibration points] {
+        dict for {pair measured} [dict get $point measured] {
+            lappend lines "| [dict get $point label] | $pair | [format %.3f $measured] | [format %.3f [dict get $point model $pair]] |"
+        }
+    }
+    set calibration_lines [join $lines \n]
+    return [dict create figures $figures nodes $node_lines calibration $calibration_lines]
+}
+
+# Fills the template's @FIGURES@, @NODES@, @CALIBRATION@ and @COMMIT@
+proc predictions::write {template output result commit} {
+    if {![file readable $template]} {
+        error "no template $template"
+    }
+    set channel [open $template]
+    set text [read $channel]
+    close $channel
+    set tables [tables $result]
+    foreach key {FIGURES NODES CALIBRATION COMMIT} {
+        if {[string first @$key@ $text] < 0} {
+            error "template $template has no @$key@"
+        }
+    }
+    set text [string map [list @FIGURES@ [dict get $tables figures] @NODES@ [dict get $tables nodes] \
+        @CALIBRATION@ [dict get $tables calibration] @COMMIT@ $commit] $text]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: predictions.tcl SIZES TEMPLATE OUTPUT"
+        exit 2
+    }
+    lassign $argv sizes_path template output
+    cd $sizes::root
+    if {[catch {
+        set commit [exec git rev-parse --short HEAD]
+        if {[exec git status --porcelain --untracked-files=no] ne ""} {
+            append commit ", with changes not yet committed"
+        }
+        set result [predictions::run $sizes_path build/predictions]
+        predictions::write $template $output $result $commit
+    } message]} {
+        puts stderr "predictions.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,6 @@
+* strongarm_boosted with 200 mV in series with INP, past the search's bound of 150 mV
+* The test writes the real cell under the name strongarm_boosted_real beside its run.
+.subckt strongarm_boosted CLK INP INN OUTP OUTN VDD VSS
+VSHIFT INP_GATE INP 200m
+XREAL CLK INP_GATE INN OUTP OUTN VDD VSS strongarm_boosted_real
+.ends strongarm_boosted

@@ -11,7 +11,7 @@ Two commands do all of it on a fresh machine, from the project's root.
 | `make` | builds the gm/ID tables, writes the netlists, draws the layouts and runs `signoff run` on both kits |
 | `make test` | builds the gm/ID tables, runs the unit tests, then the same sign-off |
 
-`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`).
+`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`). Two targets run outside CI and write committed files. `make wiring` draws and extracts the variants in `sizer/wiring/sky130/` and fits the wiring table `sizer/wiring/sky130.tsv`. `make predictions` sets the engine's models beside ngspice and writes `doc/predictions.md`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -26,7 +26,7 @@ The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netg
 | Folder | Contents |
 |---|---|
 | gmid/ | the gm/ID sweeps, the table reader and interpolation, and the Pelgrom fit |
-| sizer/ | the sizes file reader and the ngspice runner that every simulation shares |
+| sizer/ | the sizes file reader, the ngspice runner that every simulation shares, and the engine's models with their wiring table and offset calibration points |
 | kits/ | one Tcl file for each kit: device names, model headers, table grids and layout rules |
 | emit/ | the netlist writer |
 | layout/ | the Magic Tcl layout generator |

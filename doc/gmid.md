@@ -11,7 +11,7 @@ The sizing engine reads the kit's devices through tables rather than through its
 
 - Corners are tt, ss_cold, ss_hot and ff_hot, with the process, supply and temperature that the locked limits files give. The sweep reads them from those files.
 - L runs over the kit file's table lengths from each device's minimum to 2 µm, 8 to 12 values.
-- VGS runs from 0 to VDD in 10 mV steps. VDS takes 50 mV and 1/4, 1/2, 3/4 and 1 of VDD. VSB takes 0, 1/4 and 1/2 of VDD.
+- VGS runs from 0 to VDD in 10 mV steps. VDS takes 50 mV and 1/4, 1/2, 3/4 and 1 of VDD. VSB takes 0, 1/4, 1/2, 3/4 and 1 of VDD, because the tail node of the comparator sits above VDD/2 at high common mode.
 - A PMOS is swept with every source negated, and the table holds magnitudes.
 - Each run has one thread and a folder of its own, and make runs as many at once as there are cores.
 

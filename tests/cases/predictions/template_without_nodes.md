@@ -1,0 +1,5 @@
+First line @COMMIT@
+
+@FIGURES@
+
+@CALIBRATION@
