@@ -1,0 +1,98 @@
+<!-- Written by make predictions (tclsh sizer/predictions.tcl) from doc/predictions.template.md on commit 46eb86a. Edit the template. -->
+# Predictions against ngspice
+
+The sizing engine predicts the comparator's figures from the gm/ID tables, the fitted AVT and the wiring table, without a simulation. This note sets its predictions for the committed cell `design/sky130/strongarm_boosted.sizes.tcl` beside ngspice, on the schematic and on the extracted cell, and gives one hand calculation for each model. The table is compared and never gated.
+
+## Models
+
+| File | Predicts | How |
+|---|---|---|
+| `sizer/nodes.tcl` | capacitance of each node | Cgg, Cgd and Cdd per width from the tables at the node's bias, junctions scaled by drains per finger, the 20 fF loads, and the wiring table |
+| `sizer/boost.tcl` | boost share | input and boost currents of one side at the tail voltage where they meet the tail current |
+| `sizer/integration.tcl` | integration time and gain | the idle tail voltage, then the drains falling by the latch NMOS VT, t1 = Cp·VT/I, gain = ∫gm dt / Cp |
+| `sizer/regeneration.tcl` | decision time, cm_ratio | latch start, τ = C/gm of the cross-coupled pair, t3 = τ·ln(swing / (gain × input)), and the output inverter driving 20 fF |
+| `sizer/offset.tcl` | offset sigma | the Pelgrom sigma of each pair from the fitted AVT times its sensitivity (input 1, boost gm_boost/gm_input, latch NMOS 1/gain), calibrated by gate-shift runs |
+| `sizer/noise.tcl` | noise estimate | thermal noise of the input and boost halves over the integration window, the latch pair through the same sensitivities, and the kT/C that the reset devices leave |
+| `sizer/energy.tcl` | energy per comparison | switched capacitance of every node that VDD recharges, times VDD²; the crowbar current is left out |
+| `sizer/wiring.tcl` | wiring of each node | a linear form in the strips, stubs and row length of the devices on the node, fitted from 16 drawn and extracted variants by `make wiring` |
+
+## Figures
+
+The model on the schematic leaves the wiring out, and the model with wiring adds the committed wiring table. The ngspice figures are those of `signoff sim signoff/sky130.toml BENCH --corner CORNER`, with `--schematic` for the schematic, and 40 samples with seed 1221 for the offset. The decision model predicts the first edge after idle, while the bench prints the worse of the first and the steady cycle. The noise bench is not built yet, so the noise estimate has no ngspice figure.
+
+| Figure | Corner | Model, schematic | ngspice, schematic | Gap | Model with wiring | ngspice, extracted | Gap |
+|---|---|---|---|---|---|---|---|
+| tdec_ps | tt | 267 | 299 | -11% | 396 | 445 | -11% |
+| tdec_ps | ss_cold | 326 | 357 | -9% | 482 | 538 | -10% |
+| cm_ratio | tt | 1.18 | 1.14 | +3% | 1.21 | 1.13 | +7% |
+| cm_ratio | ss_cold | 1.23 | 1.13 | +9% | 1.27 | 1.2 | +6% |
+| offset_mv | tt | 16.5 | 19.4 | -15% | 19.5 | 19.7 | -1% |
+| offset_mv | ss_cold | 19.3 | 21.1 | -9% | 21.3 | 25.7 | -17% |
+| energy_fj | ff_hot | 210 | 282 | -26% | 346 | 394 | -12% |
+| noise_mv | tt | 2.84 | none yet |  | 2.06 | none yet |  |
+
+## Wiring
+
+The wiring table against the extraction of the committed layout, per node, in fF of extracted capacitors on the net and its pieces.
+
+| Node | Wiring table (fF) | Extracted (fF) | Gap |
+|---|---|---|---|
+| DP | 11.75 | 11.67 | +1% |
+| LP | 8.21 | 8.22 | -0% |
+| TAIL | 14.82 | 14.79 | +0% |
+| OUTP | 3.06 | 3.08 | -1% |
+| CLK | 16.95 | 17.02 | -0% |
+| INP | 5.86 | 5.83 | +0% |
+
+## Offset calibration
+
+One gate-shift run per pair and point, −10 mV in series with the gates of the P side, searched by `benches/offset.sp`. The points are the committed cell at tt and at ss_cold (finding E5) and `sizer/calibration/sky130/mid.sizes.tcl` at tt, none of which is one of the six variants that `tests/test_offset_model.tcl` holds the model against. The input, boost and latch NMOS sensitivities take the geometric mean of measured over model as a factor. The other pairs take the rms of their measured values as a constant, because their sign changes from point to point.
+
+| Point | Pair | Measured | Model |
+|---|---|---|---|
+| committed_tt | input | 1.001 | 1.000 |
+| committed_tt | boost | 0.759 | 0.811 |
+| committed_tt | latch_n | 1.087 | 0.863 |
+| committed_tt | latch_p | -0.092 | 0.000 |
+| committed_tt | reset_latch | 0.017 | 0.000 |
+| committed_tt | reset_drain | -0.005 | 0.000 |
+| committed_ss_cold | input | 1.001 | 1.000 |
+| committed_ss_cold | boost | 0.944 | 1.031 |
+| committed_ss_cold | latch_n | 1.134 | 1.001 |
+| committed_ss_cold | latch_p | -0.043 | 0.000 |
+| committed_ss_cold | reset_latch | 0.023 | 0.000 |
+| committed_ss_cold | reset_drain | 0.003 | 0.000 |
+| middle | input | 1.001 | 1.000 |
+| middle | boost | 0.790 | 0.822 |
+| middle | latch_n | 1.133 | 0.978 |
+| middle | latch_p | -0.025 | 0.000 |
+| middle | reset_latch | 0.016 | 0.000 |
+| middle | reset_drain | -0.008 | 0.000 |
+
+## Hand calculations
+
+Each is for the committed sizes at tt, VCM = 0.9 V, wiring left out, with values read from the tables at grid points. The tests named with each hold the model to it.
+
+**Boost share** (`models` tests). The drains at 1.49 V put VDS near 1.45 V, read at 1.35 V, VSB 0, nfet_01v8 at L 0.3 µm. The input at VGS 0.86 V carries 17.55 µA/µm × 6 µm = 105.3 µA, with gm/ID 8.616 S/A, so gm = 0.907 mS. The boost at VGS 1.76 V carries 284.1 µA/µm × 2 µm = 568.2 µA. The side current is 673.5 µA and the share 568.2 / 673.5 = 0.844. The tail in triode, 32 µm at 59.17 µA/µm per 50 mV, carries 2 × 673.5 µA at 35.6 mV.
+
+**Integration** (`models` tests), with CLK as a step. The drains sit at VDD − VT/2 = 1.487 V, with the latch NMOS VT of 0.626 V. Cp is the input drains 2.975 fF, the boost drains 0.999 fF, the latch NMOS source 1.283 fF and the reset drain 0.281 fF, 5.54 fF in all. So t1 = 5.54 fF × 0.626 V / 673.5 µA = 5.15 ps, and the gain is 0.907 mS × 0.626 V / 673.5 µA = 0.843.
+
+**Regeneration** (`models` tests). At the balanced point, LP about 0.83 V, the latch PMOS carries 65.3 µA with gm_p 0.195 mS and gds_p 18.5 µS, and the latch NMOS gm_n 0.585 mS and gds_n 32.8 µS. The input pair in triode, 2.18 mS, keeps 0.779 of gm_n − gds_n, so gm = 0.779 × 0.552 + 0.195 − 0.0185 = 0.607 mS. The latch node carries 12.24 fF of drains, gates and gate-drain terms, so τ = 12.24 fF / 0.607 mS = 20.2 ps. The output inverter PMOS, 170.2 µA, charges 21.42 fF to VDD/2 in 113.2 ps.
+
+**Energy** (`models` tests). One output rises per comparison: (20 + 0.689 + 0.726) fF × 1.8² = 69.4 fJ. Each input-pair drain charges from 0 to VDD with 6.857 fF to ground and 0.500 fF to CLK: 7.357 fF × 1.8² = 23.8 fJ.
+
+**Offset** (`offset_model.pelgrom_input_pair_by_hand`). The fitted AVT of nfet_01v8 is 7.645 mV·µm, and one side of the input pair is 6 µm at L 0.3 µm, so sigma = 7.645 / √(6 × 0.3) = 5.698 mV at a sensitivity of 1.
+
+**Noise** (`offset_model.noise_by_hand`), γ = 1, kT = 4.144e-21 J, gm_input 0.924 mS, gm_boost 0.749 mS, Cp 5.479 fF, gain G 1.159, latch sensitivity s = 1/G = 0.863.
+
+| Term | Formula | Result |
+|---|---|---|
+| input | 4kT/(G·Cp) | 2.610e-6 V², 1.615 mV |
+| boost | × gm_boost/gm_input (0.811) | 1.455 mV |
+| latch NMOS | 2kT·gm_n·s²/(gm·C) | 0.708 mV |
+| latch PMOS | 2kT·gm_p·s²/(gm·C) | 0.395 mV |
+| reset drain | 2kT/C/G², C = 5.337 fF | 1.075 mV |
+| reset latch | 2kT·s²/C, C = 6.932 fF | 0.943 mV |
+| total | | 7.429e-6 V², 2.726 mV rms |
+
+**Wiring** (`wiring` tests). DP carries 6.42 µm of strips, 11 stubs and 13.99 µm of row, so the table gives 6.43 + 0.157 × 6.42 + 0.305 × 11 + 0.068 × 13.99 = 11.74 fF.
