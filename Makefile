@@ -32,6 +32,19 @@ gmid-report: tables
 	tclsh gmid/report.tcl > build/gmid/report.md
 	cat build/gmid/report.md
 
+# SIZING
+# make size writes the committed sizes. CI builds them again under build/, and signoff's [[rebuilt]] holds the
+# committed file equal to that one. The engine's ngspice runs are part of the build, within 5 CPU-minutes.
+SKY130_SIZED := build/sky130/size/strongarm_boosted.sizes.tcl
+.PHONY: size sized
+
+size: sized
+	cp $(SKY130_SIZED) $(SKY130_SIZES)
+
+sized: tables
+	mkdir -p build/sky130/size
+	tclsh sizer/engine.tcl size sky130 $(SKY130_SIZED) build/sky130/size/report.md build/sky130/engine
+
 # NETLISTS
 netlist: $(SKY130_NETLIST)
 
@@ -50,9 +63,10 @@ $(SKY130_GDS): $(SKY130_SIZES) layout/generate.tcl sizer/sizes.tcl kits/sky130.t
 
 # WIRING
 # Run outside CI; sizer/wiring/sky130.tsv is committed. The variants go one at a time, because signoff extract
-# writes every cell to build/extracted/, and the committed cell goes last so that its extraction is what stays there.
+# writes every cell to build/extracted/. The first cell, sized by hand, is a variant too, and the engine's own
+# cell is not, so that the table that the engine reads never depends on what it wrote.
 .PHONY: wiring
-WIRING_SIZES := $(sort $(wildcard sizer/wiring/sky130/*.sizes.tcl)) $(SKY130_SIZES)
+WIRING_SIZES := $(sort $(wildcard sizer/wiring/sky130/*.sizes.tcl)) design/sky130/attempts/first.sizes.tcl
 
 wiring:
 	rm -rf build/wiring/sky130
@@ -71,9 +85,16 @@ wiring:
 predictions: tables netlist layout
 	tclsh sizer/predictions.tcl $(SKY130_SIZES) doc/predictions.template.md doc/predictions.md
 
+# STUDY
+# The offset study from the engine's last run, the attempt records and the drawn cell. It runs outside CI.
+.PHONY: study
+study: sized layout
+	tclsh sizer/study.tcl write build/sky130/engine/result.tcl 'design/sky130/attempts/*.record' \
+		doc/offset_study.template.md doc/offset_study.md doc/offset_study.svg
+
 # SIGNOFF
 # Both kits run even when the first fails, so that CI prints both verdicts.
-signoff: netlist layout
+signoff: sized netlist layout
 	mkdir -p build; status=0; \
 	for kit in sky130 sg13g2; do \
 		signoff run signoff/$$kit.toml > build/signoff-$$kit.txt 2>&1 || status=1; \

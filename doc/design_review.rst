@@ -34,8 +34,12 @@ review's scale of severity.
      - The decision bench at ss_cold on the extracted cell in signoff. The
        stretch rows at -10 % supply. An engine case with limits that no grid
        point meets, which must write sizes and list the misses.
-     - partly. The decision bench and the stretch rows run on every signoff
-       run. The engine case is not built, because the engine is not.
+     - yes. The decision bench and the stretch rows run on every signoff
+       run. tests/test_engine.tcl sizes against limits that no design meets,
+       and the engine writes a design and names every row as a predicted
+       miss. The engine ranks the kept rows first, by the count that miss
+       their limits less a 10 % guard, so that a row out of reach does not
+       take the margin of the others.
    * - R2
      - high
      - The CLK-driven quarter carries most of the current at VCM = VDD/2, so
@@ -104,8 +108,10 @@ review's scale of severity.
        two-finger units (0.21 µm fingers have no model).
      - Input and boost are drawn in whole two-finger units, a multiple of 6
        input and 2 boost units per side. The sizes reader refuses any other
-       split. The boost_min_width fault sets two boost units per side at the
-       minimum finger width.
+       split. The fault boost_min_width draws each boost device as one
+       finger at the minimum width below the sizes reader, in the netlist
+       writer and the layout generator. Its sizes-file form,
+       boost_min_width_sizes, is the reader's refusal.
      - A unit case of the sizes reader with that split, which must be
        refused. The layout check of the centroids. The fault's build on a
        copy.
@@ -117,16 +123,19 @@ review's scale of severity.
        boost at minimum width cm_ratio stayed between 1.0 and 1.82, a
        quartered tail added 10 to 30 % to the decision time, and an open
        boost gate made one sizing faster.
-     - ``make size`` applies each sizes-level fault to the written design and
-       runs its row on the schematic at every corner, recording the shift
-       beside the margin. boost_gate_open gets a further entry on
-       spec:cm_ratio. A fault that breaks nothing is listed as a miss with
-       its shift, and the design is not weakened.
+     - ``make size`` applies each sizes-level fault (tail quartered, and the
+       boost at one finger of minimum width, which it applies below the
+       reader) to the written design and runs its row on the schematic at
+       every corner, recording the shift beside the margin in its report.
+       boost_gate_open gets a further entry on spec:cm_ratio. A fault that
+       breaks nothing is listed as a miss with its shift, and the design is
+       not weakened.
      - The schematic fault probe on each kit, then the ``[[fault]]`` entries.
-     - partly. The schematic probe of tail_quarter and boost_min_width at
-       every corner was run by hand on the first SKY130 sizing, and its shifts are
-       recorded in our note "Planted faults". The engine's probe is not
-       built.
+     - yes on SKY130. The schematic probe of tail_quarter and of the
+       sizes-file form of boost_min_width was first run by hand on the first
+       sizing, as our note "Planted faults" records with the planted form's
+       figures. ``make size`` now runs both faults on the written design at
+       every corner. The SG13G2 entries wait for its cell.
    * - R8
      - medium
      - At the static noise point the reset PMOS carried 37 % of the input
@@ -245,7 +254,9 @@ review's numbers.
        CPU-minutes per stage and measured at every step.
      - ``.ci/run`` timed on all cores and pinned to two cores, with the
        CPU-minutes of each stage, in each closing note.
-     - yes, for this step. The noise bench and ``make size`` are not built.
+     - yes, for this step. ``make size`` took 4.0 CPU-minutes, with the
+       tables built, for its model search, the checks of its short list, its Monte
+       Carlo and its fault runs together. The noise bench is not built.
    * - E3
      - high
      - The wiring model read the extracted netlist of the drawn cell, but
@@ -278,7 +289,9 @@ review's numbers.
        falls, and the latch term, about 70 % of the variance, grows.
      - The project's configuration adds the stretch row
        offset_sigma_ss_cold, 40 samples at ss_cold, and the offset model
-       is calibrated at ss_cold as well as at tt.
+       is calibrated at ss_cold as well as at tt by ``make predictions``.
+       The engine's own gate-shift runs are at tt only, because
+       ``make size`` must stay within 5 CPU-minutes.
      - The stretch row in every signoff run. The calibration points of the
        offset model.
-     - yes
+     - partly. The engine does not calibrate at ss_cold.

@@ -51,6 +51,64 @@ set kit(table_lengths) {0.15 0.18 0.25 0.3 0.35 0.4 0.5 0.6 0.7 1.0 1.5 2.0}
 set kit(table_finger_width) 1.0
 set kit(table_fingers) 2
 
+# SEARCH GRID
+# The sizing engine starts from kit(search_start) and goes through the stages in order. Each stage tries
+# every combination of its axes on the best designs of the stage before; an alternative of an axis sets one
+# or more devices. Lengths and widths in um. Input and boost units share fingers, width and length, three
+# input units to each boost unit. Every tail width stays at 1.68 um or more, so that the quartered tail of
+# the fault tail_quarter is still a width the kit can model. The latch, reset and inverter devices keep one
+# unit, because the layout generator draws one.
+set kit(search_start) {
+    tail        {model nfet_01v8     units 2 fingers 8 w 2.0  l 0.15}
+    input       {model nfet_01v8     units 6 fingers 2 w 0.5  l 0.3}
+    boost       {model nfet_01v8     units 2 fingers 2 w 0.5  l 0.3}
+    latch_n     {model nfet_01v8_lvt units 1 fingers 2 w 1.0  l 0.15}
+    latch_p     {model pfet_01v8_lvt units 1 fingers 2 w 1.0  l 0.35}
+    reset_latch {model pfet_01v8     units 1 fingers 1 w 0.42 l 0.15}
+    reset_drain {model pfet_01v8     units 1 fingers 1 w 0.42 l 0.15}
+    inverter_n  {model nfet_01v8     units 1 fingers 1 w 0.84 l 0.15}
+    inverter_p  {model pfet_01v8     units 1 fingers 1 w 1.26 l 0.18}
+}
+set latch_n {}
+foreach model {nfet_01v8_lvt nfet_01v8} {
+    foreach l {0.15 0.25 0.35} {
+        foreach {fingers w} {2 0.6 2 1.0 4 0.75 4 1.0} {
+            lappend latch_n [list latch_n [list model $model fingers $fingers w $w l $l]]
+        }
+    }
+}
+set input {}
+foreach units {6 12} {
+    foreach w {0.42 0.6 0.84} {
+        foreach l {0.3 0.4 0.5} {
+            lappend input [list input [list units $units w $w l $l] boost [list units [expr {$units / 3}] w $w l $l]]
+        }
+    }
+}
+set tail {}
+foreach {units fingers} {2 4 2 6 2 8 4 6} {
+    lappend tail [list tail [list units $units fingers $fingers w 2.0]]
+}
+set latch_p {}
+foreach {fingers w l} {2 0.6 0.35 2 1.0 0.35 2 1.0 0.5 4 0.75 0.35} {
+    lappend latch_p [list latch_p [list fingers $fingers w $w l $l]]
+}
+set reset {}
+foreach w {0.42 0.6} {
+    lappend reset [list reset_latch [list w $w] reset_drain [list w $w]]
+}
+set inverter {}
+foreach {n p} {0.6 0.9 0.84 1.26 1.2 1.8} {
+    lappend inverter [list inverter_n [list w $n] inverter_p [list w $p]]
+}
+# Stage name, designs kept from it, and its axes
+set kit(search_stages) [list \
+    latch     2 [list $latch_n] \
+    input     2 [list $input] \
+    tail      2 [list $tail $latch_p] \
+    periphery 1 [list $reset $inverter]]
+unset latch_n input tail latch_p reset inverter
+
 # LAYOUT RULES
 # Values in um, from the kit's Magic technology (full DRC style) and its Magic device generators.
 # The layout generator checks the generator values against the kit's own ruleset before it draws.

@@ -72,3 +72,49 @@ proc ngspice::run {kit folder deck} {
     }
     return $log
 }
+
+# PARALLEL RUNS
+# Jobs are {label script}; each script runs in a child tclsh, count at once, and its result comes back under
+# its label. Fails with every job that failed, once all have ended.
+proc ngspice::parallel {jobs count {log_folder ""}} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "parallel runs $count is not a positive whole number"
+    }
+    set queue $jobs
+    set running {}
+    set results [dict create]
+    set failures {}
+    while {[llength $queue] || [llength $running]} {
+        if {[llength $queue] && [llength $running] < $count} {
+            set queue [lassign $queue job]
+            if {[llength $job] != 2} {
+                error "job [list $job] is not {label script}"
+            }
+            lassign $job label body
+            if {[dict exists $results $label] || $label in [lmap item $running {lindex $item 0}]} {
+                error "job $label is given twice"
+            }
+            set log [expr {$log_folder eq "" ? "/dev/null" : [file join $log_folder $label.log]}]
+            set script "$body\n"
+            set wrapped "puts \[list \[catch [list $script] result\] \$result\]"
+            lappend running [list $label [open |[list [info nameofexecutable] << $wrapped 2> $log]]]
+            continue
+        }
+        set running [lassign $running item]
+        lassign $item label channel
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            lappend failures "$label: child stopped: $message"
+        } elseif {[catch {llength $output} length] || $length != 2} {
+            lappend failures "$label: child printed '[string trim $output]'"
+        } elseif {[lindex $output 0]} {
+            lappend failures "$label: [lindex $output 1]"
+        } else {
+            dict set results $label [lindex $output 1]
+        }
+    }
+    if {[llength $failures]} {
+        error "runs failed: [join $failures {; }]"
+    }
+    return $results
+}

@@ -10,6 +10,7 @@ namespace eval nodes {
     variable folder [file join $sizes::root build gmid]
     variable tables [dict create]
     variable corners [dict create]
+    variable lookups [dict create]
     # Load on each output in the decision and energy benches, in F
     variable load 20e-15
     variable nets {TAIL DP DN LP LN OUTP OUTN CLK}
@@ -31,8 +32,10 @@ proc nodes::table {kitname device corner} {
 proc nodes::forget {} {
     variable tables
     variable corners
+    variable lookups
     set tables [dict create]
     set corners [dict create]
+    set lookups [dict create]
 }
 
 # Process, supply and temperature of a corner of the kit's locked limits
@@ -72,12 +75,20 @@ proc nodes::device {sizes name} {
 }
 
 # Column of a device's table at its bias; VGS, VDS and VSB are magnitudes
+# The engine asks for one bias many times over, so each lookup is kept until nodes::forget.
 proc nodes::column {sizes corner name column vgs vds vsb} {
+    variable lookups
+    variable folder
     set device [device $sizes $name]
+    set key [list $folder [dict get $sizes kit name] [dict get $device model] $corner $column [dict get $device l] $vgs $vds $vsb]
+    if {[dict exists $lookups $key]} {
+        return [dict get $lookups $key]
+    }
     set table [table [dict get $sizes kit name] [dict get $device model] $corner]
     if {[catch {gmid::lookup $table $column [dict get $device l] $vds $vsb vgs $vgs} value]} {
         error "$name ([dict get $device model], $corner): $value"
     }
+    dict set lookups $key $value
     return $value
 }
 

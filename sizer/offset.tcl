@@ -192,42 +192,18 @@ proc offset::measure {jobs folder} {
     variable parallel_runs
     variable script
     file mkdir $folder
-    set queue $jobs
-    set running {}
-    set results [dict create]
-    set failures {}
-    while {[llength $queue] || [llength $running]} {
-        if {[llength $queue] && [llength $running] < $parallel_runs} {
-            set queue [lassign $queue job]
-            lassign $job label arguments
-            if {[dict exists $results $label] || $label in [lmap item $running {lindex $item 0}]} {
-                error "gate-shift run $label is given twice"
-            }
-            lassign $arguments sizes corner pair side shift
-            if {$side eq ""} {
-                set side p
-            }
-            set run [file join [file normalize $folder] $label]
-            set call [list offset::sensitivity $sizes $corner $pair $run $side $shift]
-            set body "[list source $script]\nputs \[list \[catch [list $call] result\] \$result\]"
-            lappend running [list $label [open |[list [info nameofexecutable] << $body 2> $run.log]]]
-            continue
+    set scripts {}
+    foreach job $jobs {
+        lassign $job label arguments
+        lassign $arguments sizes corner pair side shift
+        if {$side eq ""} {
+            set side p
         }
-        set running [lassign $running item]
-        lassign $item label channel
-        set output [read $channel]
-        if {[catch {close $channel} message]} {
-            lappend failures "$label: child stopped: $message"
-        } elseif {[catch {llength $output} length] || $length != 2} {
-            lappend failures "$label: child printed '[string trim $output]'"
-        } elseif {[lindex $output 0]} {
-            lappend failures "$label: [lindex $output 1]"
-        } else {
-            dict set results $label [lindex $output 1]
-        }
+        set run [file join [file normalize $folder] $label]
+        lappend scripts [list $label "[list source $script]\n[list offset::sensitivity $sizes $corner $pair $run $side $shift]"]
     }
-    if {[llength $failures]} {
-        error "gate-shift runs failed: [join $failures {; }]"
+    if {[catch {ngspice::parallel $scripts $parallel_runs $folder} results]} {
+        error "gate-shift $results"
     }
     return $results
 }
@@ -279,9 +255,18 @@ proc offset::calibration_points {kitname} {
 
 # Factor of a modelled pair: the geometric mean of measured over model. Constant of the others: the rms of
 # the measured values, because their sign changes from point to point and only the magnitude enters sigma.
-proc offset::fit {points} {
-    variable pairs
+# A list of pairs fits those alone, and the others keep the phase model.
+proc offset::fit {points {fitted ""}} {
     variable modelled
+    set pairs $offset::pairs
+    if {$fitted ne ""} {
+        foreach pair $fitted {
+            if {$pair ni $pairs} {
+                error "$pair is not a device pair"
+            }
+        }
+        set pairs $fitted
+    }
     if {![llength $points]} {
         error "a calibration needs at least one point"
     }

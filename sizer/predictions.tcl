@@ -202,23 +202,37 @@ proc predictions::tables {result} {
 
 # Fills the template's @FIGURES@, @NODES@, @CALIBRATION@ and @COMMIT@
 proc predictions::write {template output result commit} {
+    set tables [tables $result]
+    fill $template $output [dict create FIGURES [dict get $tables figures] NODES [dict get $tables nodes] \
+        CALIBRATION [dict get $tables calibration] COMMIT $commit]
+}
+
+# Writes a template with each @KEY@ of fields replaced; every key must stand in the template
+proc predictions::fill {template output fields} {
     if {![file readable $template]} {
         error "no template $template"
     }
     set channel [open $template]
     set text [read $channel]
     close $channel
-    set tables [tables $result]
-    foreach key {FIGURES NODES CALIBRATION COMMIT} {
+    dict for {key value} $fields {
         if {[string first @$key@ $text] < 0} {
             error "template $template has no @$key@"
         }
     }
-    set text [string map [list @FIGURES@ [dict get $tables figures] @NODES@ [dict get $tables nodes] \
-        @CALIBRATION@ [dict get $tables calibration] @COMMIT@ $commit] $text]
+    set text [string map [concat {*}[dict values [dict map {key value} $fields {list @$key@ $value}]]] $text]
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# The commit of the tree, and whether tracked files differ from it
+proc predictions::commit {} {
+    set commit [exec git -C $sizes::root rev-parse --short HEAD]
+    if {[exec git -C $sizes::root status --porcelain --untracked-files=no] ne ""} {
+        append commit ", with changes not yet committed"
+    }
+    return $commit
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -229,12 +243,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv sizes_path template output
     cd $sizes::root
     if {[catch {
-        set commit [exec git rev-parse --short HEAD]
-        if {[exec git status --porcelain --untracked-files=no] ne ""} {
-            append commit ", with changes not yet committed"
-        }
         set result [predictions::run $sizes_path build/predictions]
-        predictions::write $template $output $result $commit
+        predictions::write $template $output $result [predictions::commit]
     } message]} {
         puts stderr "predictions.tcl: $message"
         exit 1

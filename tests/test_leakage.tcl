@@ -3,7 +3,7 @@
 source benches/run.tcl
 
 set deck benches/leakage.sp
-set good design/sky130/strongarm_boosted.sizes.tcl
+set good design/sky130/attempts/first.sizes.tcl
 set cases tests/cases/leakage
 
 set group leakage

@@ -6,7 +6,7 @@ set scratch build/tests/models
 file delete -force $scratch
 file mkdir $scratch
 set cases tests/cases/models
-set good design/sky130/strongarm_boosted.sizes.tcl
+set good design/sky130/attempts/first.sizes.tcl
 set sizes [sizes::read $good]
 
 # NGSPICE RUNS

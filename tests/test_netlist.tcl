@@ -2,7 +2,7 @@
 
 source emit/netlist.tcl
 
-set good design/sky130/strongarm_boosted.sizes.tcl
+set good design/sky130/attempts/first.sizes.tcl
 set scratch build/tests/netlist
 file delete -force $scratch
 file mkdir $scratch

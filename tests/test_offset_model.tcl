@@ -4,7 +4,7 @@ source sizer/noise.tcl
 
 set cases tests/cases/offset_model
 set folder build/tests/offset_model
-set committed [sizes::read design/sky130/strongarm_boosted.sizes.tcl]
+set committed [sizes::read design/sky130/attempts/first.sizes.tcl]
 set variants {committed latch_wide input_long long_wide long_wide_narrow long_wide_standard}
 
 proc near {value expected tolerance what} {

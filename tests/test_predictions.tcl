@@ -69,6 +69,6 @@ test predictions.missing_template_fails {
 
 test predictions.model_of_unknown_figure_fails {
     expect_error {no model of kickback_mv} {
-        predictions::model [sizes::read design/sky130/strongarm_boosted.sizes.tcl] kickback_mv tt 0
+        predictions::model [sizes::read design/sky130/attempts/first.sizes.tcl] kickback_mv tt 0
     }
 }

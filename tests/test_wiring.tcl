@@ -2,7 +2,7 @@
 
 source sizer/wiring.tcl
 
-set good design/sky130/strongarm_boosted.sizes.tcl
+set good design/sky130/attempts/first.sizes.tcl
 set cases tests/cases/wiring
 set scratch build/tests/wiring
 set committed_table sizer/wiring/sky130.tsv
@@ -128,7 +128,7 @@ test wiring.right_nodes_mirror_the_left {
 test wiring.committed_cell_gives_the_fitted_figures {
     set found 0
     foreach line [split [read_file $committed_table] \n] {
-        if {![regexp {^# point strongarm_boosted (\w+) (\S+) (\S+)$} $line -> node measured fitted]} continue
+        if {![regexp {^# point first (\w+) (\S+) (\S+)$} $line -> node measured fitted]} continue
         near [expr {1e15 * [wiring::capacitance sky130 $sizes $node]}] $fitted 1e-3
         incr found
     }
@@ -137,7 +137,7 @@ test wiring.committed_cell_gives_the_fitted_figures {
 
 test wiring.table_first_line_names_make_wiring {
     set first [lindex [split [read_file $committed_table] \n] 0]
-    expect {[string match "# make wiring wrote this table*design/sky130/strongarm_boosted.sizes.tcl*" $first]}
+    expect {[string match "# make wiring wrote this table*design/sky130/attempts/first.sizes.tcl*" $first]}
     expect {[llength [regexp -all -inline {sizer/wiring/sky130/\w+\.sizes\.tcl} $first]] >= 6}
 }
 

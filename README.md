@@ -8,10 +8,10 @@ Two commands do all of it on a fresh machine, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, writes the netlists, draws the layouts and runs `signoff run` on both kits |
-| `make test` | builds the gm/ID tables, runs the unit tests, then the same sign-off |
+| `make` | builds the gm/ID tables, sizes the SKY130 comparator again under `build/`, writes the netlists, draws the layouts and runs `signoff run` on both kits |
+| `make test` | builds the gm/ID tables, runs the unit tests, then the same sizing and sign-off |
 
-`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`). Two targets run outside CI and write committed files. `make wiring` draws and extracts the variants in `sizer/wiring/sky130/` and fits the wiring table `sizer/wiring/sky130.tsv`. `make predictions` sets the engine's models beside ngspice and writes `doc/predictions.md`.
+`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`). `make size` runs the sizing engine and writes the committed sizes `design/sky130/strongarm_boosted.sizes.tcl`. Sign-off holds that file equal to the one that the build has just written, and prints the engine's report. Three targets run outside CI and write committed files. `make wiring` draws and extracts the variants in `sizer/wiring/sky130/` and fits the wiring table `sizer/wiring/sky130.tsv`. `make predictions` sets the engine's models beside ngspice and writes `doc/predictions.md`. `make study` writes the offset study `doc/offset_study.md` and its plot.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -26,12 +26,12 @@ The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netg
 | Folder | Contents |
 |---|---|
 | gmid/ | the gm/ID sweeps, the table reader and interpolation, and the Pelgrom fit |
-| sizer/ | the sizes file reader, the ngspice runner that every simulation shares, and the engine's models with their wiring table and offset calibration points |
-| kits/ | one Tcl file for each kit: device names, model headers, table grids and layout rules |
+| sizer/ | the sizes file reader, the ngspice runner that every simulation shares, the engine's models with their wiring table and offset calibration points, and the engine itself |
+| kits/ | one Tcl file for each kit: device names, model headers, table grids, the engine's search grid and layout rules |
 | emit/ | the netlist writer |
 | layout/ | the Magic Tcl layout generator |
 | benches/ | ngspice decks of the benches, and the plain ngspice path `benches/run.tcl` |
-| design/sky130/ | the sizes of the SKY130 cells |
+| design/sky130/ | the sizes of the SKY130 cells, and under `attempts/` the sizes and records of the offset study's attempts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the review table and reports |
 | tests/ | unit tests, `tests/cases` (own inputs), `tests/faults` (planted patches) |

@@ -4,9 +4,9 @@ Each fault of the plan is a patch in `tests/faults/` and a `[[fault]]` entry of 
 
 ## Schematic probe
 
-We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` for each corner, with the netlist written by `emit/netlist.tcl` from the committed sizes and from the patched copy. The sizes reader refuses the boost_min_width patch, because input and boost units of unequal width break the exact 3:1 split. Its probe netlist is therefore the committed netlist with the boost instances set from w=1 to w=0.84 by `sed '/^XBOOST/ s/ w=1 / w=0.84 /'`.
+We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` for each corner, with the netlist written by `emit/netlist.tcl` from the first sizing and from the patched copy. The sizes reader refuses the sizes-file patch of boost_min_width (now the entry boost_min_width_sizes), because input and boost units of unequal width break the exact 3:1 split. Its probe netlist is therefore the first sizing's netlist with the boost instances set from w=1 to w=0.84 by `sed '/^XBOOST/ s/ w=1 / w=0.84 /'`, two fingers of 0.42 um each as in that patch.
 
-| Corner | tdec_ps nominal | tdec_ps tail_quarter | tdec_ps boost_min_width | cm_ratio nominal | cm_ratio tail_quarter | cm_ratio boost_min_width |
+| Corner | tdec_ps nominal | tdec_ps tail_quarter | tdec_ps boost_min_width_sizes | cm_ratio nominal | cm_ratio tail_quarter | cm_ratio boost_min_width_sizes |
 |---|---|---|---|---|---|---|
 | tt | 299 | 331 | 300 | 1.14 | 1.24 | 1.16 |
 | ss_cold | 357 | 402 | 357 | 1.14 | none | 1.14 |
@@ -14,7 +14,7 @@ We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` 
 | ff_hot | 252 | 281 | 254 | 1.14 | 1.18 | 1.14 |
 
 - tail_quarter adds 11 to 13 % to the decision time on the schematic, far inside the 700 ps limit. At ss_cold it gives the wrong output at VCM = 0.45 VDD on the first edge after idle, which voids tdec_low_ps and cm_ratio. So we add spec:cm_ratio as a second entry.
-- boost_min_width leaves the decision time within 1 % and cm_ratio within 2 %, because the committed boost is already two units per side at 0.5 um against the minimum of 0.42 um. It cannot fail spec:cm_ratio. The sizes reader stops the build of the patched copy before any simulation, so its entry is the reader's refusal, run as `make netlist`.
+- The sizes-file form of boost_min_width leaves the decision time within 1 % and cm_ratio within 2 %, because the first sizing's boost is already two units per side at 0.5 um against the minimum of 0.42 um. It cannot fail spec:cm_ratio. The sizes reader stops the build of the patched copy before any simulation, so its entry, boost_min_width_sizes, is the reader's refusal, run as `make netlist`.
 
 ## Sign-off
 
@@ -24,10 +24,27 @@ We ran `tclsh benches/run.tcl sky130 CORNER benches/decision.sp FOLDER NETLIST` 
 |---|---|---|
 | tail_quarter | spec:decision_time | miss. tdec_ps rises from 540 to 681 ps at ss_hot, under the 700 ps limit |
 | tail_quarter_cm_ratio | spec:cm_ratio | miss. cm_ratio stays at 1.21 at ss_hot, and every sign check holds |
-| boost_min_width | `make netlist` | caught. The sizes reader refuses the split |
+| boost_min_width_sizes (then named boost_min_width) | `make netlist` | caught. The sizes reader refuses the split |
 | boost_gate_open | lvs | caught. CLK lacks the two boost gates, which form a net of their own |
 | boost_gate_open_decision_time | spec:decision_time | caught, with 797 ps at ss_cold |
 | boost_gate_open_cm_ratio | spec:cm_ratio | caught, with 3.27 at ss_cold |
 | metal_spacing | drc | caught, in the KLayout deck and in Magic's rules |
 
-The planned catch of boost_min_width by spec:cm_ratio stays unmet, as the schematic probe above shows. Its row and the two tail_quarter rows stay on the pending list.
+The planned catch of boost_min_width by spec:cm_ratio stays unmet, in the sizes-file form as the schematic probe above shows, and in the planted form below. Its row and the two tail_quarter rows stay on the pending list.
+
+## Planted form of boost_min_width
+
+The entry boost_min_width plants the fault below the sizes reader. Its patch makes the netlist writer and the layout generator draw each boost device as one finger of 0.42 um, the minimum width of nfet_01v8, in place of the first sizing's two fingers of 0.5 um, and leaves the sizes file alone. The boost width per side falls from 2.0 to 0.84 um. The boost units keep their count and their places in the input rows, and in the layout each is now a device of its own, which widens the rows. DRC and LVS pass on the patched cell.
+
+We applied `tests/faults/boost_min_width.patch` with `patch -p1` to a copy of the tree of commit 74ac560, built it with `make netlist layout`, and ran `taskset -c 5,6,7 signoff run signoff/sky130.toml --only drc,lvs,spec` there. The unpatched figures are those of the last whole `signoff run signoff/sky130.toml` on the unpatched tree, whose benches, netlist and layout are those of commit 74ac560. Both are on the extracted cell.
+
+| Corner | tdec_ps unpatched | tdec_ps patched | cm_ratio unpatched | cm_ratio patched |
+|---|---|---|---|---|
+| tt | 445 | 509 | 1.13 | 1.27 |
+| ss_cold | 538 | 614 | 1.20 | 1.42 |
+| ss_hot | 540 | 613 | 1.21 | 1.39 |
+| ff_hot | 379 | 433 | 1.11 | 1.19 |
+
+The fault slows the decision by 13.5 to 14.4 % and raises cm_ratio by up to 0.22, to 1.42 at ss_cold, far under the 2.5 limit. spec:cm_ratio does not catch it, and the entry stays on the pending list as a miss.
+
+On the schematic, with the probe's command and the patched netlist, cm_ratio is 1.23, 1.21, 1.21 and 1.20 and tdec_ps is 310, 366, 371 and 262 ps at tt, ss_cold, ss_hot and ff_hot. Part of the larger shift on the extracted cell comes from the split rows alone: a layout with the boost units drawn apart at their size in the first sizing, extracted by `signoff run signoff/sky130.toml --only lvs,pex` and run through `benches/run.tcl`, gives cm_ratio 1.24 and 562 ps at ss_cold.

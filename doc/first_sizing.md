@@ -1,6 +1,6 @@
 # First sizing of strongarm_boosted on SKY130
 
-This note gives the hand sizing behind `design/sky130/strongarm_boosted.sizes.tcl`. The sizing engine of a later issue will replace it. The cell is the gm-boosted StrongARM latch of the plan, with the input pair split 3:1 between the inputs and CLK, four reset PMOS and two output inverters that drive 20 fF each.
+This note gives the hand sizing in `design/sky130/attempts/first.sizes.tcl`, the first recorded attempt of the offset study. The sizing engine now writes the committed cell `design/sky130/strongarm_boosted.sizes.tcl`. The cell is the gm-boosted StrongARM latch of the plan, with the input pair split 3:1 between the inputs and CLK, four reset PMOS and two output inverters that drive 20 fF each.
 
 ## Sizes
 
@@ -29,7 +29,7 @@ We expect the offset row to be missed. The boost devices carry most of the curre
 
 ## Variants
 
-Each variant changes the sizes of variant S6 as listed. S6 is the committed sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept. The energy came from a scratch deck that integrated the seventh period after 100 ns of idle, before `benches/energy.sp` existed. On S6 the two agree within 0.1 fJ.
+Each variant changes the sizes of variant S6 as listed. S6 is the first sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept. The energy came from a scratch deck that integrated the seventh period after 100 ns of idle, before `benches/energy.sp` existed. On S6 the two agree within 0.1 fJ.
 
 | Variant | Change against S6 | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The extracted cell of S6 was far slower than its schematic, because the wiring a
 | Variant | Change against S6 | tdec_ps ss_cold | tdec_ps ss_hot | tdec_ps tt | energy_fj ff_hot |
 |---|---|---|---|---|---|
 | S6 | none | 660 | 685 | 533 | 382 |
-| S6 latch 1.0 (committed) | latch_n and latch_p at 1.0 um fingers | 556 | 562 | 467 | 419 |
+| S6 latch 1.0 (first sizing) | latch_n and latch_p at 1.0 um fingers | 556 | 562 | 467 | 419 |
 | S6 latch and inverters | also inverter_n 1.0 um, inverter_p 2.0 um | 493 | 513 | 423 | 434 |
 | S6 input 0.75 | input and boost at 0.75 um fingers | 630 | 645 | 508 | 414 |
 
