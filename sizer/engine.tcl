@@ -20,7 +20,7 @@ namespace eval engine {
     variable guard_uncorrected 0.2
     variable noise_target_mv 0.7
     # Corners of each row while screening: the slow corners for time, the fast one for energy and leakage,
-    # and tt where the offset row samples mismatch. The short list and the written design run at all four.
+    # and tt where the offset row samples mismatch. The checked designs are predicted at all four.
     variable screen {
         decision_time {ss_hot ss_cold}
         cm_ratio      {ss_cold}
@@ -392,17 +392,10 @@ proc engine::write_sizes {path kitname devices first_line} {
 # Pelgrom sigmas is under 0.5 % of the variance.
 proc engine::check_jobs {label sizes folder} {
     variable script
-    set netlist [file join [file normalize $folder] $label.spice]
-    file mkdir $folder
-    set channel [open $netlist w]
-    puts $channel [netlist::write $sizes boosted]
-    close $channel
-    set kitname [dict get $sizes kit name]
+    set netlist [netlist_file $label $sizes $folder]
     set jobs {}
     foreach {bench corner} {decision ss_cold decision ss_hot energy ff_hot leakage ff_hot} {
-        set run [file join [file normalize $folder] $label.$bench.$corner]
-        lappend jobs [list $label.$bench.$corner [join [list [list source $script] \
-            [list bench::run $kitname $corner [file join $sizes::root benches $bench.sp] [list $netlist] $run]] \n]]
+        lappend jobs [bench_job $label.$bench $sizes $netlist $bench $corner $folder]
     }
     foreach pair $engine::shifted {
         set run [file join [file normalize $folder] $label.shift.$pair]
@@ -545,15 +538,25 @@ proc engine::faulted {sizes fault} {
 }
 
 proc engine::decision_job {label sizes corner folder} {
-    variable script
+    return [bench_job $label $sizes [netlist_file $label $sizes $folder] decision $corner $folder]
+}
+
+# The schematic netlist of a design in folder
+proc engine::netlist_file {label sizes folder} {
     set netlist [file join [file normalize $folder] $label.spice]
     file mkdir $folder
     set channel [open $netlist w]
     puts $channel [netlist::write $sizes boosted]
     close $channel
+    return $netlist
+}
+
+# One bench run at one corner, as a job of ngspice::parallel labelled LABEL.CORNER
+proc engine::bench_job {label sizes netlist bench corner folder} {
+    variable script
     set run [file join [file normalize $folder] $label.$corner]
     return [list $label.$corner [join [list [list source $script] [list bench::run [dict get $sizes kit name] \
-        $corner [file join $sizes::root benches decision.sp] [list $netlist] $run]] \n]]
+        $corner [file join $sizes::root benches $bench.sp] [list $netlist] $run]] \n]]
 }
 
 # SIZE
