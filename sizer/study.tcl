@@ -146,8 +146,8 @@ proc study::svg {panels attempts} {
         set right [expr {($index + 1) * $panel_width - 15}]
         set top 20
         set bottom [expr {$height - 45}]
-        set x_of [list apply {{low high left right value} {expr {$left + ($value - $low) / ($high - $low) * ($right - $left)}}} $x_low $x_high $left $right]
-        set y_of [list apply {{low high top bottom value} {expr {$bottom - ($value - $low) / ($high - $low) * ($bottom - $top)}}} 0 $y_high $top $bottom]
+        set x_of [list apply {{low high left right value} {expr {$left + double($value - $low) / ($high - $low) * ($right - $left)}}} $x_low $x_high $left $right]
+        set y_of [list apply {{low high top bottom value} {expr {$bottom - double($value - $low) / ($high - $low) * ($bottom - $top)}}} 0 $y_high $top $bottom]
         lappend lines "<rect x=\"$left\" y=\"$top\" width=\"[expr {$right - $left}]\" height=\"[expr {$bottom - $top}]\" fill=\"none\" stroke=\"black\"/>"
         foreach tick $x_ticks {
             set x [format %.1f [{*}$x_of $tick]]

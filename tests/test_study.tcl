@@ -93,3 +93,15 @@ test study.record_writer_missing_row_fails {
             $cases/no_mean.csv 0000000 {signoff run signoff/sky130.toml} {a test}
     }
 }
+
+# A point at 3 of 0 to 10 lies 30 % into the panel, not at its edge
+test study.plot_places_points_by_value {
+    set panel [dict create figure energy x_label energy x_low 0 x_high 10 x_limit 5 x_ticks {0 10} y_high 10 \
+        y_ticks {0 10} points [list [point a 2 3 1]] front [list [point a 2 3 1]]]
+    set svg [study::svg [list $panel] {}]
+    expect {[regexp {<circle cx="([0-9.]+)" cy="([0-9.]+)"} $svg -> x y]} "no point drawn"
+    set left 50
+    set right [expr {$study::width / 2 - 15}]
+    expect {abs($x - ($left + 0.3 * ($right - $left))) < 0.1} "x $x"
+    expect {abs($y - (20 + 0.8 * ($study::height - 65))) < 0.1} "y $y"
+}
