@@ -164,7 +164,13 @@ proc study::svg {panels attempts} {
         set y [format %.1f [{*}$y_of 6]]
         lappend lines "<line x1=\"$x\" y1=\"$top\" x2=\"$x\" y2=\"$bottom\" stroke=\"red\" stroke-dasharray=\"4 3\"/>"
         lappend lines "<line x1=\"$left\" y1=\"$y\" x2=\"$right\" y2=\"$y\" stroke=\"red\" stroke-dasharray=\"4 3\"/>"
-        # Scanned designs, the front and the attempts
+        # Scanned designs, the front and the attempts, within the panel's ranges
+        set inside [list apply {{figure low high top point} {
+            expr {[dict get $point $figure] >= $low && [dict get $point $figure] <= $high && [dict get $point offset] <= $top}
+        }} $figure $x_low $x_high $y_high]
+        set points [lmap point $points {expr {[{*}$inside $point] ? $point : [continue]}}]
+        set front [lmap point $front {expr {[{*}$inside $point] ? $point : [continue]}}]
+        set shown [lmap point $attempts {expr {[{*}$inside $point] ? $point : [continue]}}]
         foreach point $points {
             lappend lines [format "<circle cx=\"%.1f\" cy=\"%.1f\" r=\"2\" fill=\"#bbbbbb\"/>" \
                 [{*}$x_of [dict get $point $figure]] [{*}$y_of [dict get $point offset]]]
@@ -174,7 +180,7 @@ proc study::svg {panels attempts} {
             lappend path [format "%.1f,%.1f" [{*}$x_of [dict get $point $figure]] [{*}$y_of [dict get $point offset]]]
         }
         lappend lines "<polyline points=\"[join $path { }]\" fill=\"none\" stroke=\"#555555\"/>"
-        foreach attempt $attempts {
+        foreach attempt $shown {
             set x [format %.1f [{*}$x_of [dict get $attempt $figure]]]
             set y [format %.1f [{*}$y_of [dict get $attempt offset]]]
             lappend lines "<rect x=\"[expr {$x - 3.5}]\" y=\"[expr {$y - 3.5}]\" width=\"7\" height=\"7\" fill=\"black\"/>"

@@ -105,3 +105,11 @@ test study.plot_places_points_by_value {
     expect {abs($x - ($left + 0.3 * ($right - $left))) < 0.1} "x $x"
     expect {abs($y - (20 + 0.8 * ($study::height - 65))) < 0.1} "y $y"
 }
+
+test study.plot_leaves_out_points_past_its_ranges {
+    set panel [dict create figure energy x_label energy x_low 0 x_high 10 x_limit 5 x_ticks {0 10} y_high 10 \
+        y_ticks {0 10} points [list [point a 2 3 1] [point b 2 11 1] [point c 12 3 1]] front [list [point a 2 3 1]]]
+    set svg [study::svg [list $panel] [list [dict create name far offset 4 energy 20 time 1]]]
+    expect {[regexp -all {<circle } $svg] == 1} "one point lies inside"
+    expect {![string match "*>far</text>*" $svg]} "the attempt past the range is drawn"
+}
