@@ -48,3 +48,15 @@ We applied `tests/faults/boost_min_width.patch` with `patch -p1` to a copy of th
 The fault slows the decision by 13.5 to 14.4 % and raises cm_ratio by up to 0.22, to 1.42 at ss_cold, far under the 2.5 limit. spec:cm_ratio does not catch it, and the entry stays on the pending list as a miss.
 
 On the schematic, with the probe's command and the patched netlist, cm_ratio is 1.23, 1.21, 1.21 and 1.20 and tdec_ps is 310, 366, 371 and 262 ps at tt, ss_cold, ss_hot and ff_hot. Part of the larger shift on the extracted cell comes from the split rows alone: a layout with the boost units drawn apart at their size in the first sizing, extracted by `signoff run signoff/sky130.toml --only lvs,pex` and run through `benches/run.tcl`, gives cm_ratio 1.24 and 562 ps at ss_cold.
+
+## Faults on the engine's cell
+
+Since commit 95712a2 the committed cell is the one that `make size` writes, and the two sizes-file patches follow its sizes file. The fault entries of `.ci/run` on a clean clone of 95712a2 gave these worst figures on the extracted cell. None is caught, and each stays on the pending list as a miss.
+
+| Entry | Row | Corner | Without the fault | With the fault | Limit |
+|---|---|---|---|---|---|
+| tail_quarter | tdec_ps | ss_hot | 662 | 688 | 700 |
+| tail_quarter_cm_ratio | cm_ratio | ss_hot | 1.18 | 1.15 | 2.5 |
+| boost_min_width | cm_ratio | ss_cold | 1.18 | 1.28 | 2.5 |
+
+`make size` runs the two sizes-level faults on the schematic of the written design at every corner and prints the shifts in its report. On 95712a2 the quartered tail moved tdec_ps from 371 to 411 ps at ss_cold, and the boost at one finger of minimum width moved cm_ratio from 1.12 to 1.16 at ss_cold.

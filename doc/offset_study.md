@@ -1,4 +1,4 @@
-<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit 6f60ee7. Edit the template. -->
+<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit d18c3ec. Edit the template. -->
 # Offset study of the boosted comparator on SKY130
 
 The boosted StrongARM takes a quarter of each input device onto CLK. That quarter carries most of the current at VCM = VDD/2, so the integration gain is near 1 and the mismatch of the latch NMOS and of the boost devices reaches the input almost undivided. This note sets the offset sigma against the energy at ff_hot and the decision time at the slow corners, and shows where the binding rows of the specification stop holding together.
