@@ -52,9 +52,12 @@ $(SKY130_NETLIST): $(SKY130_SIZES) emit/netlist.tcl sizer/sizes.tcl kits/sky130.
 	tclsh emit/netlist.tcl $(SKY130_SIZES) boosted $@
 
 # LAYOUT
+# layout/generate.tcl sources the other parts of the generator
+LAYOUT_SOURCES := $(wildcard layout/*.tcl) sizer/sizes.tcl kits/sky130.tcl
+
 layout: $(SKY130_GDS)
 
-$(SKY130_GDS): $(SKY130_SIZES) layout/generate.tcl sizer/sizes.tcl kits/sky130.tcl
+$(SKY130_GDS): $(SKY130_SIZES) $(LAYOUT_SOURCES)
 	mkdir -p build/sky130
 	LAYOUT_SIZES=$(SKY130_SIZES) LAYOUT_VARIANT=boosted LAYOUT_GDS=$@ \
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/generate.tcl > build/sky130/layout.log 2>&1 \
@@ -68,7 +71,7 @@ $(SKY130_GDS): $(SKY130_SIZES) layout/generate.tcl sizer/sizes.tcl kits/sky130.t
 .PHONY: wiring
 WIRING_SIZES := $(sort $(wildcard sizer/wiring/sky130/*.sizes.tcl)) design/sky130/attempts/first.sizes.tcl
 
-wiring:
+wiring: $(LAYOUT_SOURCES)
 	rm -rf build/wiring/sky130
 	for sizes in $(WIRING_SIZES); do \
 		folder=build/wiring/sky130/$$(basename $$sizes .sizes.tcl); mkdir -p $$folder; \
