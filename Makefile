@@ -85,6 +85,17 @@ wiring:
 predictions: tables netlist layout
 	tclsh sizer/predictions.tcl $(SKY130_SIZES) doc/predictions.template.md doc/predictions.md
 
+# ENERGY SPLIT
+# VDD's energy by path on the schematic and the extracted cell, and the wiring energy by group of nets, beside the
+# energy model. It runs outside CI, because the split is compared and never gated.
+.PHONY: energy-split
+SIZES ?= $(SKY130_SIZES)
+CORNER ?= ff_hot
+
+energy-split: tables
+	tclsh sizer/energy_split.tcl measure $(SIZES) $(CORNER) build/energy_split
+	tclsh sizer/energy_note.tcl build/energy_split/measured.tcl doc/energy_split.template.md doc/energy_split.md
+
 # STUDY
 # The offset study from the engine's last run, the attempt records and the drawn cell. It runs outside CI.
 .PHONY: study

@@ -1,0 +1,256 @@
+#!/usr/bin/env tclsh
+# Energy from VDD by path and the wiring energy by group of nets, measured in ngspice on a cell netlist
+
+set energy_split_here [file dirname [file normalize [info script]]]
+source [file join $energy_split_here energy_netlists.tcl]
+source [file join $energy_split_here .. benches run.tcl]
+
+namespace eval energy_split {
+    variable script [file normalize [info script]]
+    variable deck [file join $sizes::root benches energy.sp]
+    # The paths of one run add up to its total by Kirchhoff's current law at the VDD net; what is left is the
+    # solver's current tolerance and the six digits of each printed figure, well under this bound.
+    variable closure 0.001
+    variable parallel 2
+}
+
+# ------------------------------------------------------------------------------------------------ DECK
+
+# Start and end of the bench's window, from its measure of the VDD charge
+proc energy_split::window {} {
+    variable deck
+    if {![regexp -line {^meas tran charge_vdd INTEG i\(VDD\) FROM=(\S+) TO=(\S+)$} [read_text $deck] -> from to]} {
+        error "deck $deck: no measure of the VDD charge to take the window from"
+    }
+    return [list $from $to]
+}
+
+# The energy bench with the charge of each source measured over the bench's own window
+proc energy_split::deck {sources output} {
+    variable deck
+    set text [read_text $deck]
+    lassign [window] from to
+    if {![regexp -line -nocase {^(X\w+) .* strongarm_boosted$} $text -> instance]} {
+        error "deck $deck: no instance of the cell"
+    }
+    set instance [string tolower $instance]
+    set lines {}
+    foreach source [dict keys $sources] {
+        lappend lines "meas tran q_$source INTEG i(v.$instance.$source) FROM=$from TO=$to" \
+            "let ${source}_fj = 1e15 * q_$source * supply" "echo \"${source}_fj = \$&${source}_fj\""
+    }
+    if {[regexp -all -line {^\.endc$} $text] != 1} {
+        error "deck $deck: not one .endc"
+    }
+    set text [regsub -line {^\.endc$} $text [string map {\\ \\\\ & \\&} [join [concat $lines .endc] \n]]]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Figures of an ngspice log: each name printed once as 'name = number'
+proc energy_split::figures {log names} {
+    set figures [dict create]
+    foreach name $names {
+        set lines [regexp -all -inline -line "^[string map {. \\.} $name] =.*$" $log]
+        if {[llength $lines] != 1} {
+            error "ngspice log: [llength $lines] lines of $name, expected one"
+        }
+        if {![regexp {^\S+ = (\S+)$} [lindex $lines 0] -> value] || ![string is double -strict $value]} {
+            error "ngspice log: can't read '[lindex $lines 0]'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# One run of the deck on a cell netlist; returns the figures of names
+proc energy_split::simulate {kitname corner deck cell folder names} {
+    bench::run $kitname $corner $deck [list $cell] $folder
+    return [figures [read_text [file join $folder run.log]] $names]
+}
+
+# Energy of each path from the figures of a run, and the check that they add up to its total
+proc energy_split::paths {names sources figures} {
+    variable closure
+    set paths [dict create]
+    foreach name $names {
+        dict set paths $name 0.0
+    }
+    dict for {source path} $sources {
+        dict set paths $path [expr {[dict get $paths $path] + [dict get $figures ${source}_fj]}]
+    }
+    set total [dict get $figures energy_fj]
+    set sum [tcl::mathop::+ {*}[dict values $paths]]
+    if {abs($sum - $total) > $closure * abs($total)} {
+        error [format "paths add up to %.4g fJ against %.4g fJ from VDD, off by more than %g %%" $sum $total [expr {100 * $closure}]]
+    }
+    return $paths
+}
+
+# ------------------------------------------------------------------------------------------------ RUNS
+
+# Runs {label netlist deck sources} in folder/LABEL, two at once; returns the figures of each by label
+proc energy_split::run_all {runs kitname corner folder} {
+    variable parallel
+    variable script
+    file mkdir $folder
+    set jobs {}
+    foreach run $runs {
+        lassign $run label netlist deck sources
+        set wanted [concat energy_fj [lmap source [dict keys $sources] {string cat $source _fj}]]
+        lappend jobs [list $label [join [list [list source $script] [list energy_split::simulate $kitname $corner \
+            $deck $netlist [file join $folder $label] $wanted]] \n]]
+    }
+    return [ngspice::parallel $jobs $parallel $folder]
+}
+
+# Runs of the bench on the extracted netlist as it is and on a copy for each {label selection factor}
+proc energy_split::wiring_runs {sizes extracted netlists selections} {
+    variable deck
+    capacitors $sizes $extracted
+    set runs [list [list extracted $extracted $deck {}]]
+    foreach {label selection factor} $selections {
+        scaled $sizes $extracted [file join $netlists $label.spice] $selection $factor
+        lappend runs [list $label [file join $netlists $label.spice] $deck {}]
+    }
+    return $runs
+}
+
+# Share of each group: the energy as extracted less the energy with the group's wiring at zero
+proc energy_split::shares {energies groups} {
+    set shares [dict create]
+    foreach group $groups {
+        dict set shares $group [expr {[dict get $energies extracted] - [dict get $energies zero_$group]}]
+    }
+    return $shares
+}
+
+# ------------------------------------------------------------------------------------------------ MEASURE
+
+# Draws the cell of a sizes file with layout/generate.tcl into folder/CELL.gds, as make wiring does
+proc energy_split::draw {sizes_path folder} {
+    set sizes [sizes::read $sizes_path]
+    set kit [dict get $sizes kit]
+    set startup [file join $::env(PDK_ROOT) [dict get $kit pdk] libs.tech magic [dict get $kit magic_tech].magicrc]
+    if {![file readable $startup]} {
+        error "magic start-up file $startup: not found"
+    }
+    set gds [file join $folder [dict get $sizes cell].gds]
+    set here [pwd]
+    cd $sizes::root
+    set failed [catch {exec env LAYOUT_SIZES=$sizes_path LAYOUT_VARIANT=boosted LAYOUT_GDS=$gds \
+        magic -dnull -noconsole -rcfile $startup layout/generate.tcl > [file join $folder layout.log] 2>@1} message]
+    cd $here
+    if {$failed || ![file exists $gds] || [file size $gds] == 0} {
+        error "layout/generate.tcl drew no $gds: [string range $message 0 200] (see $folder/layout.log)"
+    }
+}
+
+proc energy_split::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc energy_split::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Runs the schematic and the extracted cell of a sizes file at a corner; writes and returns the result
+proc energy_split::measure {sizes_path corner folder} {
+    variable groups
+    variable deck
+    set folder [file normalize $folder]
+    set sizes [sizes::read $sizes_path]
+    set kitname [dict get $sizes kit name]
+    set cell [dict get $sizes cell]
+    if {![dict exists [bench::corners [file join $sizes::root signoff $kitname.limits.toml]] $corner]} {
+        error "corner $corner is not in signoff/$kitname.limits.toml"
+    }
+    file delete -force $folder
+    file mkdir $folder/extraction $folder/netlists $folder/runs
+    # wiring::measure wants the sizes inside the project, so the run folder holds a copy
+    set copy [file join $folder $cell.sizes.tcl]
+    file copy $sizes_path $copy
+
+    # SCHEMATIC AND EXTRACTION
+    set netlists $folder/netlists
+    write_text $netlists/schematic.spice [netlist::write $sizes boosted]
+    draw $copy $folder/extraction
+    wiring::measure $copy $folder/extraction
+    file copy $folder/extraction/extracted.spice $netlists/extracted.spice
+
+    # NETLISTS
+    # Label, cell netlist, deck and sources of each run; the schematic runs are the shortest, so they go last
+    set names [path_names $sizes]
+    foreach view {extracted schematic} {
+        set sources($view) [instrument $sizes $netlists/$view.spice $netlists/${view}_paths.spice]
+        deck $sources($view) $netlists/${view}_paths.sp
+        set path_runs($view) [list ${view}_paths $netlists/${view}_paths.spice $netlists/${view}_paths.sp $sources($view)]
+    }
+    set selections [list all_zero all 0 halved all 0.5]
+    foreach group [dict keys $groups] {
+        lappend selections zero_$group $group 0
+    }
+    set runs [list $path_runs(extracted) {*}[wiring_runs $sizes $netlists/extracted.spice $netlists $selections] \
+        $path_runs(schematic) [list schematic $netlists/schematic.spice $deck {}]]
+    set figures [run_all $runs $kitname $corner $folder/runs]
+
+    # RESULT
+    set energies [dict map {label values} $figures {dict get $values energy_fj}]
+    set result [dict create sizes $sizes_path measured_sizes $copy corner $corner window [window] \
+        energies $energies]
+    foreach view {schematic extracted} {
+        dict set result paths_$view [paths $names $sources($view) [dict get $figures ${view}_paths]]
+    }
+    dict set result groups [shares $energies [dict keys $groups]]
+    set lines [list "# tclsh sizer/energy_split.tcl measure $sizes_path $corner $folder" $result]
+    write_text $folder/measured.tcl [join $lines \n]\n
+    return $result
+}
+
+# A result that measure wrote
+proc energy_split::load {path} {
+    if {![file readable $path]} {
+        error "measured split $path: not found"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[llength $lines] != 2 || ![string match "# tclsh sizer/energy_split.tcl measure *" [lindex $lines 0]]} {
+        error "measured split $path: not the two lines that energy_split::measure writes"
+    }
+    set result [lindex $lines 1]
+    if {[catch {dict size $result}]} {
+        error "measured split $path: the second line is no dict"
+    }
+    foreach key {sizes measured_sizes corner window energies paths_schematic paths_extracted groups} {
+        if {![dict exists $result $key]} {
+            error "measured split $path: no $key"
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------------------------ MAIN
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4 || [lindex $argv 0] ne "measure"} {
+        puts stderr "usage: energy_split.tcl measure SIZES CORNER FOLDER"
+        exit 2
+    }
+    lassign $argv -> sizes_path corner folder
+    if {[catch {energy_split::measure $sizes_path $corner $folder} result]} {
+        puts stderr "energy_split.tcl: $result"
+        exit 1
+    }
+    foreach key {paths_schematic paths_extracted groups energies} {
+        dict for {name value} [dict get $result $key] {
+            puts [format "%-16s %-16s %9.2f fJ" $key $name $value]
+        }
+    }
+}
