@@ -53,15 +53,23 @@ proc energy_note::same_names {source kind model measured} {
 # TABLES
 # Model less measured, in fJ and, where the measured figure is 1 fJ or more in size, in percent of it
 proc energy_note::gap {model measured} {
-    set text [format "%+.1f fJ" [expr {$model - $measured}]]
+    set text "[unsigned_zero [format %+.1f [expr {$model - $measured}]]] fJ"
     if {abs($measured) >= 1} {
-        append text [format " (%+.0f %%)" [expr {100.0 * ($model - $measured) / abs($measured)}]]
+        append text " ([unsigned_zero [format %+.0f [expr {100.0 * ($model - $measured) / abs($measured)}]]] %)"
     }
     return $text
 }
 
 proc energy_note::fj {value} {
-    return [format %.1f $value]
+    return [unsigned_zero [format %.1f $value]]
+}
+
+# A figure that rounds to zero is printed without a sign
+proc energy_note::unsigned_zero {text} {
+    if {[regexp {^[-+]?0(\.0+)?$} $text]} {
+        return [string trimleft $text -+]
+    }
+    return $text
 }
 
 proc energy_note::tables {measured schematic extracted} {

@@ -313,10 +313,10 @@ test energy_note.written_from_stub {
     expect {[string match "on abc1234 for $good at ff_hot, 15.9n to 19.9n*" $text]} "head: [string range $text 0 80]"
     foreach row {
         "| RESETLP | 42.3 | 69.3 | 40.0 | 80.0 | +10.7 fJ (+15 %) |"
-        "| bulk | -0.5 | 0.0 | -0.5 | 0.0 | +0.0 fJ |"
-        "| RESETLN | -5.9 | -12.4 | -5.9 | -12.4 | +0.0 fJ (+0 %) |"
+        "| bulk | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 fJ |"
+        "| RESETLN | -5.9 | -12.4 | -5.9 | -12.4 | 0.0 fJ (0 %) |"
         "| latch | LP, LN | 70.6 | 52.0 | -18.6 fJ (-26 %) |"
-        "| drain_coupling | DP to DN only | -1.6 | -1.6 | +0.0 fJ (+0 %) |"
+        "| drain_coupling | DP to DN only | -1.6 | -1.6 | 0.0 fJ (0 %) |"
         "| every wiring capacitor halved | 304.5 | not modelled |"
         "| as extracted | 363.4 | 350.0 |"
     } {
@@ -364,6 +364,8 @@ test energy_note.gap_in_both_directions {
     expect {[energy_note::gap 110 100] eq "+10.0 fJ (+10 %)"} [energy_note::gap 110 100]
     expect {[energy_note::gap 90 100] eq "-10.0 fJ (-10 %)"} [energy_note::gap 90 100]
     expect {[energy_note::gap 0.3 0.1] eq "+0.2 fJ"} [energy_note::gap 0.3 0.1]
+    expect {[energy_note::gap -0.04 0.0] eq "0.0 fJ"} [energy_note::gap -0.04 0.0]
+    expect {[energy_note::fj -0.04] eq "0.0"} [energy_note::fj -0.04]
 }
 
 test energy_note.garbled_measured_file_fails {
