@@ -45,6 +45,12 @@ set kit(table_terms) {
     cdd {$cdd + $capbd}
 }
 
+# ENERGY MODEL
+# Share of the balanced current that the latch PMOS of the rising node carries to VSS during regeneration,
+# fitted by least squares to its path in the energy split of the schematic of the first and the wide-latch
+# attempts at ff_hot, whose figures stand in tests/cases/energy_model/. The written cell is held against it.
+set kit(energy_crowbar) {latch_rising 0.78}
+
 # gm/ID TABLES
 # Lengths in um, from each device's minimum up; finger width in um
 set kit(table_lengths) {0.15 0.18 0.25 0.3 0.35 0.4 0.5 0.6 0.7 1.0 1.5 2.0}

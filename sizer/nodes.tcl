@@ -203,7 +203,8 @@ proc nodes::instances {} {
 
 # NODES
 # Capacitance of one node in F: a dict of total, clock (the share to CLK), devices (instance, terminal and
-# farads), wiring and load. Voltages name every net of the cell; wiring 0 leaves the wiring out.
+# farads), wiring and load. Voltages name every net of the cell. Wiring 1 takes the kit's wiring table, 0 leaves
+# the wiring out, and a dict of node to farads gives each node's wiring, as the energy split sets groups to zero.
 proc nodes::capacitance {sizes corner node voltages {wiring 1}} {
     variable load
     variable nets
@@ -232,11 +233,18 @@ proc nodes::capacitance {sizes corner node voltages {wiring 1}} {
     }
     set extra [expr {$node in {OUTP OUTN} ? $load : 0.0}]
     set wired 0.0
-    if {$wiring} {
-        set wired [wiring::capacitance [dict get $sizes kit name] $sizes $node]
-        if {![string is double -strict $wired] || $wired < 0} {
-            error "wiring of node $node is '$wired', not a capacitance in F"
+    if {[llength $wiring] > 1} {
+        if {![dict exists $wiring $node]} {
+            error "the wiring given has no node $node"
         }
+        set wired [dict get $wiring $node]
+    } elseif {$wiring ni {0 1}} {
+        error "wiring $wiring is not 0, 1 or a dict of node to farads"
+    } elseif {$wiring} {
+        set wired [wiring::capacitance [dict get $sizes kit name] $sizes $node]
+    }
+    if {![string is double -strict $wired] || $wired < 0} {
+        error "wiring of node $node is '$wired', not a capacitance in F"
     }
     return [dict create total [expr {$total + $extra + $wired}] clock $clock devices $devices wiring $wired load $extra]
 }

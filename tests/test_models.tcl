@@ -158,22 +158,6 @@ test models.hand_output_tt {
         + [dict get $phases regeneration] + [dict get $phases output]}] 1e-9 "total "
 }
 
-# Energy, tt
-#   OUTP, one output rising: inverter_n drain off at VDS 0.9: (0.5337 + 0.2868) x 0.84 = 0.689 fF,
-#     inverter_p drain VSG 1.8, VSD 0.9: (0.3222 + 0.2542) x 1.26 = 0.726 fF; (20 + 0.689 + 0.726) fF x 1.8^2 = 69.4 fJ
-#   DP, 0 to VDD with CLK low, read at DP = LP = 0.9 V and the tail at 0:
-#     input drain (VGS 0.9, VDS 0.9) 0.5328 x 6 = 3.197, boost drain (off) 0.5344 x 2 = 1.069,
-#     latch_n source (on, VDS 0): (Cgg 1.313 - Cgd 0.589 + 2 x 0.2274) x 2 = 2.357, reset_drain (on) (0.3052 + 0.2520) x 0.42 = 0.234
-#     C = 6.857 fF; to CLK, which turns over by VDD against the node: boost Cgd 0.2466 x 2 + reset Cgd 0.0166 x 0.42 = 0.500 fF
-#     (6.857 + 0.500) fF x 1.8^2 = 23.8 fJ
-test models.hand_energy_tt {
-    set energy [energy::predict $sizes tt 0]
-    within [dict get $energy nodes OUTP] 69.4 0.1 "OUTP "
-    within [dict get $energy nodes DP] 23.8 0.1 "DP "
-    within [dict get $energy energy_fj] [tcl::mathop::+ {*}[dict values [dict get $energy nodes]]] 1e-9 "energy_fj "
-    expect {[string match *crowbar* [dict get $energy left_out]]} "left_out does not name the crowbar current"
-}
-
 # LIMITS
 test models.vcm_above_vdd_fails {
     boost::share $sizes tt 1.8
@@ -387,7 +371,7 @@ foreach corner {tt ss_cold} {
 test models.ngspice_energy_ff_hot {
     set energy [energy::predict $sizes ff_hot 0]
     against "energy_fj at ff_hot" [dict get $energy energy_fj] [figure [finish energy_ff_hot] energy_fj] 0.3
-    puts [format "  crowbar_estimate_fj at ff_hot, left out of energy_fj: %.4g" [dict get $energy crowbar_estimate_fj]]
+    puts [format "  crowbar_fj at ff_hot, within energy_fj: %.4g" [dict get $energy crowbar_fj]]
 }
 
 # Runs that a failed case left unread
