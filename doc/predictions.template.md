@@ -14,7 +14,7 @@ The sizing engine predicts the comparator's figures from the gm/ID tables, the f
 | `sizer/offset.tcl` | offset sigma | the Pelgrom sigma of each pair from the fitted AVT times its sensitivity (input 1, boost gm_boost/gm_input, latch NMOS 1/gain), calibrated by gate-shift runs |
 | `sizer/noise.tcl` | noise estimate | thermal noise of the input and boost halves over the integration window, the latch pair through the same sensitivities, and the kT/C that the reset devices leave |
 | `sizer/energy.tcl` | energy per comparison | switched capacitance of every node that VDD recharges, times VDD²; the crowbar current is left out |
-| `sizer/wiring.tcl` | wiring of each node | a linear form in the strips, stubs and row length of the devices on the node, fitted from 16 drawn and extracted variants by `make wiring` |
+| `sizer/wiring.tcl` | wiring of each node | a linear form for each pair of nets in the strips, stubs and row length of the devices on one or both nets, fitted from 22 drawn and extracted variants by `make wiring`; a node's wiring is the sum of its pairs |
 
 ## Figures
 
@@ -60,4 +60,4 @@ Each is for the committed sizes at tt, VCM = 0.9 V, wiring left out, with values
 | reset latch | 2kT·s²/C, C = 6.932 fF | 0.943 mV |
 | total | | 7.429e-6 V², 2.726 mV rms |
 
-**Wiring** (`wiring` tests). DP carries 6.42 µm of strips, 11 stubs and 13.99 µm of row, so the table gives 6.43 + 0.157 × 6.42 + 0.305 × 11 + 0.068 × 13.99 = 11.74 fF.
+**Wiring** (`wiring` tests). DP carries 4.98 µm of strips, 11 stubs and 13.99 µm of row. Its pair with VSS is fitted on these, so the table gives 0.439 + 0.0144 × 11 + 0.0324 × 13.99 = 1.05 fF (the strips take no coefficient), and DP's eleven pairs add up to 11.40 fF.
