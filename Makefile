@@ -90,14 +90,22 @@ predictions: tables netlist layout
 
 # ENERGY SPLIT
 # VDD's energy by path on the schematic and the extracted cell, and the wiring energy by group of nets, beside the
-# energy model. It runs outside CI, because the split is compared and never gated.
+# energy model, for the committed cell and each reference cell. It runs outside CI, because the split is compared
+# and never gated. The cells go one at a time, because signoff extract writes every cell to build/extracted/.
 .PHONY: energy-split
 SIZES ?= $(SKY130_SIZES)
 CORNER ?= ff_hot
+REFERENCES ?= design/sky130/attempts/first.sizes.tcl design/sky130/attempts/wide_latch.sizes.tcl
 
+# A reference whose name matches another cell's lands in the same folder, and the note then fails on it
 energy-split: tables
-	tclsh sizer/energy_split.tcl measure $(SIZES) $(CORNER) build/energy_split
-	tclsh sizer/energy_note.tcl build/energy_split/measured.tcl doc/energy_split.template.md doc/energy_split.md
+	rm -rf build/energy_split
+	set -e; measured=; for sizes in $(SIZES) $(REFERENCES); do \
+		folder=build/energy_split/$$(basename $$sizes .sizes.tcl); \
+		tclsh sizer/energy_split.tcl measure $$sizes $(CORNER) $$folder; \
+		measured="$$measured $$folder/measured.tcl"; \
+	done; \
+	tclsh sizer/energy_note.tcl doc/energy_split.template.md doc/energy_split.md $$measured
 
 # STUDY
 # The offset study from the engine's last run, the attempt records and the drawn cell. It runs outside CI.

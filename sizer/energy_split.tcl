@@ -12,6 +12,9 @@ namespace eval energy_split {
     # solver's current tolerance and the six digits of each printed figure, well under this bound.
     variable closure 0.001
     variable parallel 2
+    # At the bench's 1 mV the extracted cell's own offset can decide, so a run with some wiring at zero may raise
+    # the other output. The extracted cell and its wiring runs go again at this input in V, where they decide alike.
+    variable second_input 0.02
 }
 
 # ------------------------------------------------------------------------------------------------ DECK
@@ -25,13 +28,57 @@ proc energy_split::window {} {
     return [list $from $to]
 }
 
-# The energy bench with the charge of each source measured over the bench's own window
-proc energy_split::deck {sources output} {
+# Value of a SPICE number such as 15.9n or 1m
+proc energy_split::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> value unit]} {
+        error "can't read '$text' as a number"
+    }
+    return [expr {$value * ($unit eq "" ? 1.0 : [dict get $scales [string tolower $unit]])}]
+}
+
+# Middle of the bench's window in s, the end of the compare phase, where a run's decision is read
+proc energy_split::middle {} {
+    lassign [window] from to
+    return [expr {([number $from] + [number $to]) / 2}]
+}
+
+# The one .param vin line of a deck's text, as {line value}
+proc energy_split::vin_line {text name} {
+    set lines [regexp -all -inline -line -nocase {^\.param\s+vin\s*=.*$} $text]
+    if {[llength $lines] != 1} {
+        error "deck $name: [llength $lines] lines of .param vin, expected one"
+    }
+    set line [lindex $lines 0]
+    if {![regexp -nocase {^\.param\s+vin\s*=\s*(\S+)\s*$} $line -> value] || [catch {number $value} volts]} {
+        error "deck $name: can't read '$line'"
+    }
+    return [list $line $volts]
+}
+
+# The bench's own input difference in V
+proc energy_split::bench_input {} {
+    variable deck
+    return [lindex [vin_line [read_text $deck] $deck] 1]
+}
+
+# A deck's text with its input difference set to input in V
+proc energy_split::with_input {text input name} {
+    vin_line $text $name
+    return [regsub -line -nocase {^\.param\s+vin\s*=.*$} $text ".param vin=$input"]
+}
+
+# The energy bench with the charge of each source measured over the bench's own window, the outputs read at its
+# middle, and the input difference set to input in V, or the bench's own when input is empty
+proc energy_split::deck {sources output {input ""}} {
     variable deck
     set text [read_text $deck]
+    if {$input ne ""} {
+        set text [with_input $text $input $deck]
+    }
     lassign [window] from to
-    if {![regexp -line -nocase {^(X\w+) .* strongarm_boosted$} $text -> instance]} {
-        error "deck $deck: no instance of the cell"
+    if {![regexp -line -nocase {^(X\w+) (.*) strongarm_boosted$} $text -> instance nets] || [llength $nets] != 7} {
+        error "deck $deck: no instance of the cell on its seven ports"
     }
     set instance [string tolower $instance]
     set lines {}
@@ -39,13 +86,17 @@ proc energy_split::deck {sources output} {
         lappend lines "meas tran q_$source INTEG i(v.$instance.$source) FROM=$from TO=$to" \
             "let ${source}_fj = 1e15 * q_$source * supply" "echo \"${source}_fj = \$&${source}_fj\""
     }
+    # Outputs at the middle of the window
+    set middle [format %.6g [middle]]
+    foreach port {outp outn} net [lrange $nets 3 4] {
+        lappend lines "meas tran ${port}_middle FIND v($net) AT=$middle" "echo \"${port}_v = \$&${port}_middle\""
+    }
+    lappend lines "echo \"supply_v = \$&supply\""
     if {[regexp -all -line {^\.endc$} $text] != 1} {
         error "deck $deck: not one .endc"
     }
     set text [regsub -line {^\.endc$} $text [string map {\\ \\\\ & \\&} [join [concat $lines .endc] \n]]]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $output $text
 }
 
 # Figures of an ngspice log: each name printed once as 'name = number'
@@ -64,10 +115,33 @@ proc energy_split::figures {log names} {
     return $figures
 }
 
-# One run of the deck on a cell netlist; returns the figures of names
+# Output high at the middle of the window in a run's log: OUTP or OUTN, the one above VDD/2
+proc energy_split::decision {log} {
+    set figures [figures $log {outp_v outn_v supply_v}]
+    set half [expr {[dict get $figures supply_v] / 2}]
+    if {$half <= 0} {
+        error "ngspice log: supply of [dict get $figures supply_v] V"
+    }
+    set high {}
+    foreach output {OUTP OUTN} {
+        if {[dict get $figures [string tolower $output]_v] > $half} {
+            lappend high $output
+        }
+    }
+    if {[llength $high] != 1} {
+        error [format "OUTP at %.3g V and OUTN at %.3g V at the middle of the window, %s above VDD/2" \
+            [dict get $figures outp_v] [dict get $figures outn_v] [expr {[llength $high] ? "both" : "neither"}]]
+    }
+    return [lindex $high 0]
+}
+
+# One run of the deck on a cell netlist; returns the figures of names and the decision
 proc energy_split::simulate {kitname corner deck cell folder names} {
     bench::run $kitname $corner $deck [list $cell] $folder
-    return [figures [read_text [file join $folder run.log]] $names]
+    set log [read_text [file join $folder run.log]]
+    set figures [figures $log $names]
+    dict set figures decision [decision $log]
+    return $figures
 }
 
 # Energy of each path from the figures of a run, and the check that they add up to its total
@@ -105,14 +179,20 @@ proc energy_split::run_all {runs kitname corner folder} {
     return [ngspice::parallel $jobs $parallel $folder]
 }
 
-# Runs of the bench on the extracted netlist as it is and on a copy for each {label selection factor}
-proc energy_split::wiring_runs {sizes extracted netlists selections} {
-    variable deck
+# Runs of each {deck suffix} on the extracted netlist as it is and on a copy for each {label selection factor},
+# labelled with the deck's suffix
+proc energy_split::wiring_runs {sizes extracted netlists selections decks} {
     capacitors $sizes $extracted
-    set runs [list [list extracted $extracted $deck {}]]
+    set copies [list extracted $extracted]
     foreach {label selection factor} $selections {
         scaled $sizes $extracted [file join $netlists $label.spice] $selection $factor
-        lappend runs [list $label [file join $netlists $label.spice] $deck {}]
+        lappend copies $label [file join $netlists $label.spice]
+    }
+    set runs {}
+    foreach {deck suffix} $decks {
+        foreach {label netlist} $copies {
+            lappend runs [list $label$suffix $netlist $deck {}]
+        }
     }
     return $runs
 }
@@ -163,7 +243,7 @@ proc energy_split::write_text {path text} {
 # Runs the schematic and the extracted cell of a sizes file at a corner; writes and returns the result
 proc energy_split::measure {sizes_path corner folder} {
     variable groups
-    variable deck
+    variable second_input
     set folder [file normalize $folder]
     set sizes [sizes::read $sizes_path]
     set kitname [dict get $sizes kit name]
@@ -187,6 +267,8 @@ proc energy_split::measure {sizes_path corner folder} {
     # NETLISTS
     # Label, cell netlist, deck and sources of each run; the schematic runs are the shortest, so they go last
     set names [path_names $sizes]
+    deck {} $netlists/bench.sp
+    deck {} $netlists/bench_second.sp $second_input
     foreach view {extracted schematic} {
         set sources($view) [instrument $sizes $netlists/$view.spice $netlists/${view}_paths.spice]
         deck $sources($view) $netlists/${view}_paths.sp
@@ -196,18 +278,30 @@ proc energy_split::measure {sizes_path corner folder} {
     foreach group [dict keys $groups] {
         lappend selections zero_$group $group 0
     }
-    set runs [list $path_runs(extracted) {*}[wiring_runs $sizes $netlists/extracted.spice $netlists $selections] \
-        $path_runs(schematic) [list schematic $netlists/schematic.spice $deck {}]]
+    set decks [list $netlists/bench.sp "" $netlists/bench_second.sp _second]
+    set runs [list $path_runs(extracted) {*}[wiring_runs $sizes $netlists/extracted.spice $netlists $selections $decks] \
+        $path_runs(schematic) [list schematic $netlists/schematic.spice $netlists/bench.sp {}]]
     set figures [run_all $runs $kitname $corner $folder/runs]
 
     # RESULT
-    set energies [dict map {label values} $figures {dict get $values energy_fj}]
+    # Runs at the second input keep their suffix in decisions and lose it in energies_second
+    set energies [dict create]
+    set energies_second [dict create]
+    dict for {label values} $figures {
+        if {[regexp {^(.*)_second$} $label -> name]} {
+            dict set energies_second $name [dict get $values energy_fj]
+        } else {
+            dict set energies $label [dict get $values energy_fj]
+        }
+    }
     set result [dict create sizes $sizes_path measured_sizes $copy corner $corner window [window] \
-        energies $energies]
+        input [bench_input] second_input $second_input energies $energies energies_second $energies_second \
+        decisions [dict map {label values} $figures {dict get $values decision}]]
     foreach view {schematic extracted} {
         dict set result paths_$view [paths $names $sources($view) [dict get $figures ${view}_paths]]
     }
     dict set result groups [shares $energies [dict keys $groups]]
+    dict set result groups_second [shares $energies_second [dict keys $groups]]
     set lines [list "# tclsh sizer/energy_split.tcl measure $sizes_path $corner $folder" $result]
     write_text $folder/measured.tcl [join $lines \n]\n
     return $result
@@ -228,7 +322,8 @@ proc energy_split::load {path} {
     if {[catch {dict size $result}]} {
         error "measured split $path: the second line is no dict"
     }
-    foreach key {sizes measured_sizes corner window energies paths_schematic paths_extracted groups} {
+    foreach key {sizes measured_sizes corner window input second_input energies energies_second decisions
+            paths_schematic paths_extracted groups groups_second} {
         if {![dict exists $result $key]} {
             error "measured split $path: no $key"
         }
@@ -248,9 +343,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "energy_split.tcl: $result"
         exit 1
     }
-    foreach key {paths_schematic paths_extracted groups energies} {
+    foreach key {paths_schematic paths_extracted groups groups_second energies energies_second} {
         dict for {name value} [dict get $result $key] {
-            puts [format "%-16s %-16s %9.2f fJ" $key $name $value]
+            puts [format "%-16s %-20s %9.2f fJ" $key $name $value]
         }
+    }
+    dict for {label output} [dict get $result decisions] {
+        puts [format "%-16s %-20s %9s" decisions $label $output]
     }
 }

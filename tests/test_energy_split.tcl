@@ -1,6 +1,6 @@
-# Energy split: VDD's paths through 0 V sources, the wiring groups, the derived deck and the note's writer
+# Energy split: VDD's paths through 0 V sources, the wiring groups, the derived deck and the decision of each run
 
-source sizer/energy_note.tcl
+source sizer/energy_split.tcl
 
 set good design/sky130/attempts/first.sizes.tcl
 set cases tests/cases/energy_split
@@ -139,6 +139,80 @@ test energy_split.bench_without_window_fails {
     }
 }
 
+# The bench's text with its window changed to 10 to 11 ns, as the bench of the split
+proc with_bench {text body} {
+    global scratch
+    write_file $scratch/bench.sp $text
+    set saved $energy_split::deck
+    set energy_split::deck $scratch/bench.sp
+    try {
+        uplevel 1 $body
+    } finally {
+        set energy_split::deck $saved
+    }
+}
+
+test energy_split.number_read {
+    foreach {text value} {15.9n 1.59e-8 1m 1e-3 2MEG 2e6 0.02 0.02 -5p -5e-12 .5u 5e-7} {
+        set read [energy_split::number $text]
+        expect {abs($read - $value) <= 1e-9 * abs($value)} "$text read as $read"
+    }
+}
+
+test energy_split.garbled_number_fails {
+    expect_error {can't read '1.2.3n'*} {energy_split::number 1.2.3n}
+}
+
+test energy_split.outputs_read_at_the_middle_of_another_window {
+    set text [regsub -line {FROM=\S+ TO=\S+$} [read_file benches/energy.sp] {FROM=10n TO=11n}]
+    with_bench $text {
+        expect {abs([energy_split::middle] - 1.05e-8) < 1e-15} "middle [energy_split::middle]"
+        energy_split::deck {} $scratch/deck.sp
+    }
+    set text [read_file $scratch/deck.sp]
+    foreach port {outp outn} {
+        expect {[regexp -line "^meas tran ${port}_middle FIND v\\($port\\) AT=1.05e-08$" $text]} "no reading of $port"
+        expect {[regexp -line "^echo \"${port}_v = \\\$&${port}_middle\"$" $text]} "no echo of $port"
+    }
+    expect {[regexp -line {^echo "supply_v = \$&supply"$} $text]} "no echo of the supply"
+}
+
+test energy_split.bench_input_read {
+    expect {[energy_split::bench_input] == 1e-3} "bench input [energy_split::bench_input]"
+}
+
+test energy_split.vin_rewritten {
+    energy_split::deck {} $scratch/deck.sp 0.02
+    set text [read_file $scratch/deck.sp]
+    expect {[regexp -all -line {^\.param vin=0.02$} $text] == 1} "no .param vin=0.02"
+    expect {![regexp -line {^\.param vin=1m$} $text]} "the bench's vin is left"
+    energy_split::deck {} $scratch/same.sp
+    set same [read_file $scratch/same.sp]
+    expect {[string map {.param\ vin=0.02 .param\ vin=1m} $text] eq $same} "other lines changed"
+}
+
+test energy_split.deck_without_vin_fails {
+    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] {}]
+    expect_error {deck x: 0 lines of .param vin, expected one} {energy_split::with_input $text 0.02 x}
+    with_bench $text {
+        expect_error {*0 lines of .param vin*} {energy_split::deck {} $scratch/deck.sp 0.02}
+        expect_error {*0 lines of .param vin*} {energy_split::bench_input}
+    }
+}
+
+test energy_split.deck_with_two_vin_fails {
+    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] ".param vin=1m\n.PARAM VIN = 2m"]
+    expect_error {deck x: 2 lines of .param vin, expected one} {energy_split::with_input $text 0.02 x}
+    with_bench $text {
+        expect_error {*2 lines of .param vin*} {energy_split::deck {} $scratch/deck.sp 0.02}
+    }
+}
+
+test energy_split.garbled_vin_fails {
+    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] {.param vin=1m 2m}]
+    expect_error {deck x: can't read '.param vin=1m 2m'} {energy_split::with_input $text 0.02 x}
+}
+
 test energy_split.log_read {
     set figures [energy_split::figures "x\nenergy_fj = 363.438\nvsplit1_fj = -1.2E-02\n" {energy_fj vsplit1_fj}]
     expect {[dict get $figures vsplit1_fj] == -0.012}
@@ -158,6 +232,35 @@ test energy_split.missing_energy_line_fails {
 
 test energy_split.twice_printed_line_fails {
     expect_error {*2 lines of energy_fj*} {energy_split::figures "energy_fj = 1\nenergy_fj = 2\n" energy_fj}
+}
+
+# ------------------------------------------------------------------------------------------------ DECISION
+
+proc outputs {outp outn {supply 1.8}} {
+    return "outp_v = $outp\noutn_v = $outn\nsupply_v = $supply\n"
+}
+
+test energy_split.decision_either_way {
+    expect {[energy_split::decision [outputs 1.8 3e-9]] eq "OUTP"}
+    expect {[energy_split::decision [outputs 3e-9 1.8]] eq "OUTN"}
+}
+
+test energy_split.both_outputs_high_fail {
+    expect_error {*OUTP at 1.8 V and OUTN at 1.7 V*both above VDD/2} {energy_split::decision [outputs 1.8 1.7]}
+}
+
+test energy_split.both_outputs_low_fail {
+    expect_error {*neither above VDD/2} {energy_split::decision [outputs 0.2 3e-9]}
+}
+
+# VDD/2 is 0.9 V: an output at it is not high, one just above it is
+test energy_split.output_at_half_supply_is_not_high {
+    expect_error {*neither above VDD/2} {energy_split::decision [outputs 0.9 0.0]}
+    expect {[energy_split::decision [outputs 0.0 0.9001]] eq "OUTN"}
+}
+
+test energy_split.missing_output_line_fails {
+    expect_error {*0 lines of outn_v*} {energy_split::decision "outp_v = 1.8\nsupply_v = 1.8\n"}
 }
 
 # ------------------------------------------------------------------------------------------------ GROUPS
@@ -198,14 +301,27 @@ test energy_split.group_without_capacitor_fails {
 
 # ------------------------------------------------------------------------------------------------ RUNS
 
-# The fake's paths, and the two groups that share C7 zeroed in both orders, in one batch of runs
+test energy_split.runs_of_each_deck_labelled {
+    file mkdir $scratch/labelled
+    set runs [energy_split::wiring_runs $sizes $fake $scratch/labelled {zero_latch latch 0} {one.sp "" two.sp _second}]
+    set labels [lmap run $runs {lindex $run 0}]
+    expect {$labels eq {extracted zero_latch extracted_second zero_latch_second}} "labels $labels"
+    set decks [lmap run $runs {lindex $run 2}]
+    expect {$decks eq {one.sp one.sp two.sp two.sp}} "decks $decks"
+}
+
+# The fake's paths, the two groups that share C7 zeroed in both orders, and the fake at 100 mV, in one batch of
+# runs. The fake's own offset lies between 20 and 100 mV toward OUTN, so at the bench's 1 mV it raises OUTN.
 set paths_sources [energy_split::instrument $sizes $fake $scratch/paths.spice]
 energy_split::deck $paths_sources $scratch/paths.sp
-set runs [list [list paths $scratch/paths.spice $scratch/paths.sp $paths_sources]]
+energy_split::deck {} $scratch/bench_1mv.sp
+energy_split::deck {} $scratch/bench_100mv.sp 0.1
+set runs [list [list paths $scratch/paths.spice $scratch/paths.sp $paths_sources] \
+    [list plus $fake $scratch/bench_100mv.sp {}]]
 foreach {order groups} {first {latch drain} second {drain latch}} {
     file mkdir $scratch/$order
     set selections [concat {*}[lmap group $groups {list zero_$group $group 0}]]
-    foreach run [energy_split::wiring_runs $sizes $fake $scratch/$order $selections] {
+    foreach run [energy_split::wiring_runs $sizes $fake $scratch/$order $selections [list $scratch/bench_1mv.sp ""]] {
         lappend runs [lreplace $run 0 0 ${order}_[lindex $run 0]]
     }
 }
@@ -248,127 +364,31 @@ test energy_split.group_shares_agree_in_both_orders {
     }
 }
 
+test energy_split.decisions_of_fake_cell {
+    expect {[dict get [batch] paths decision] eq "OUTN"} "at 1 mV with the path sources [dict get [batch] paths decision]"
+    expect {[dict get [batch] first_extracted decision] eq "OUTN"} "at 1 mV [dict get [batch] first_extracted decision]"
+    expect {[dict get [batch] plus decision] eq "OUTP"} "at 100 mV [dict get [batch] plus decision]"
+    dict for {label figures} [batch] {
+        expect {[dict get $figures decision] in {OUTP OUTN}} "$label decided [dict get $figures decision]"
+    }
+}
+
 test energy_split.failed_run_fails {
     expect_error {runs failed: broken: *ngspice*} {
         energy_split::run_all [list [list broken $cases/no_cell.spice benches/energy.sp {}]] sky130 tt $scratch/broken
     }
 }
 
-# ------------------------------------------------------------------------------------------------ NOTE
+# ------------------------------------------------------------------------------------------------ RESULT
 
-# A measured split and model splits made up for the writer; the model is a stub until energy::split lands
-set measured [dict create sizes $good measured_sizes $good corner ff_hot window {15.9n 19.9n} \
-    energies {schematic 241.5 schematic_paths 241.5 extracted 363.4 extracted_paths 363.4 all_zero 246.7 halved 304.5} \
-    paths_schematic {LATCHPP 15.1 LATCHPN 24.0 RESETLP 42.3 RESETLN -5.9 RESETDP 43.9 RESETDN 43.9 INVPP 72.2 INVPN 6.4 bulk -0.5 wiring 0.0} \
-    paths_extracted {LATCHPP 28.3 LATCHPN 46.6 RESETLP 69.3 RESETLN -12.4 RESETDP 65.3 RESETDN 68.8 INVPP 85.4 INVPN 12.2 bulk 0.0 wiring 0.0} \
-    groups {latch 70.6 clock 32.0 output 28.3 drain 17.1 tail 3.9 input 12.7 drain_coupling -1.6}]
-
-proc stub {wiring {drop ""} {add ""}} {
-    global measured
-    set model [dict create energy_fj [expr {$wiring ? 350.0 : 240.0}] \
-        paths [dict get $measured [expr {$wiring ? "paths_extracted" : "paths_schematic"}]]]
-    dict set model paths RESETLP [expr {$wiring ? 80.0 : 40.0}]
-    if {$wiring} {
-        dict set model groups [dict get $measured groups]
-        dict set model groups latch 52.0
-    }
-    foreach {key name} $drop {
-        dict unset model $key $name
-    }
-    foreach {key name} $add {
-        dict set model $key $name 1.0
-    }
-    return $model
-}
-
-# Runs body with energy::split replaced by script, or removed when script is empty
-proc with_model {script body} {
-    set saved [expr {[info commands ::energy::split] ne ""}]
-    if {$saved} {
-        rename ::energy::split ::energy::split_saved
-    }
-    if {$script ne ""} {
-        proc ::energy::split {sizes corner wiring} $script
-    }
-    try {
-        uplevel 1 $body
-    } finally {
-        if {$script ne ""} {
-            rename ::energy::split {}
-        }
-        if {$saved} {
-            rename ::energy::split_saved ::energy::split
-        }
-    }
-}
-
-test energy_note.written_from_stub {
-    with_model {stub $wiring} {
-        write_file $scratch/template.md "on @COMMIT@ for @SIZES@ at @CORNER@, @WINDOW@\n@PATHS@\n@GROUPS@\n@TOTALS@\n"
-        set schematic [energy_note::model $sizes ff_hot 0 $measured]
-        set extracted [energy_note::model $sizes ff_hot 1 $measured]
-        energy_note::write $measured $schematic $extracted $scratch/template.md $scratch/note.md abc1234
-    }
-    set text [read_file $scratch/note.md]
-    expect {[string match "on abc1234 for $good at ff_hot, 15.9n to 19.9n*" $text]} "head: [string range $text 0 80]"
-    foreach row {
-        "| RESETLP | 42.3 | 69.3 | 40.0 | 80.0 | +10.7 fJ (+15 %) |"
-        "| bulk | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 fJ |"
-        "| RESETLN | -5.9 | -12.4 | -5.9 | -12.4 | 0.0 fJ (0 %) |"
-        "| latch | LP, LN | 70.6 | 52.0 | -18.6 fJ (-26 %) |"
-        "| drain_coupling | DP to DN only | -1.6 | -1.6 | 0.0 fJ (0 %) |"
-        "| every wiring capacitor halved | 304.5 | not modelled |"
-        "| as extracted | 363.4 | 350.0 |"
-    } {
-        expect {[string first $row $text] >= 0} "no row '$row' in $text"
-    }
-}
-
-test energy_note.missing_model_fails {
-    with_model "" {
-        expect_error {*has no energy::split*} {energy_note::model $sizes ff_hot 1 $measured}
-    }
-}
-
-test energy_note.model_path_the_measurement_lacks_fails {
-    with_model {stub $wiring {} {paths gate}} {
-        expect_error {*gives paths gate that the measurement lacks*} {energy_note::model $sizes ff_hot 0 $measured}
-    }
-}
-
-test energy_note.measured_path_the_model_lacks_fails {
-    with_model {stub $wiring {paths wiring}} {
-        expect_error {*lacks paths wiring that the measurement has*} {energy_note::model $sizes ff_hot 1 $measured}
-    }
-}
-
-test energy_note.model_group_the_measurement_lacks_fails {
-    with_model {stub $wiring {} {groups supply}} {
-        expect_error {*gives groups supply that the measurement lacks*} {energy_note::model $sizes ff_hot 1 $measured}
-    }
-}
-
-test energy_note.measured_group_the_model_lacks_fails {
-    with_model {stub $wiring {groups tail}} {
-        expect_error {*lacks groups tail that the measurement has*} {energy_note::model $sizes ff_hot 1 $measured}
-    }
-}
-
-test energy_note.model_without_groups_fails {
-    with_model {set model [stub $wiring]; dict unset model groups; return $model} {
-        expect_error {*gives no groups*} {energy_note::model $sizes ff_hot 1 $measured}
-    }
-}
-
-test energy_note.gap_in_both_directions {
-    expect {[energy_note::gap 110 100] eq "+10.0 fJ (+10 %)"} [energy_note::gap 110 100]
-    expect {[energy_note::gap 90 100] eq "-10.0 fJ (-10 %)"} [energy_note::gap 90 100]
-    expect {[energy_note::gap 0.3 0.1] eq "+0.2 fJ"} [energy_note::gap 0.3 0.1]
-    expect {[energy_note::gap -0.04 0.0] eq "0.0 fJ"} [energy_note::gap -0.04 0.0]
-    expect {[energy_note::fj -0.04] eq "0.0"} [energy_note::fj -0.04]
-}
-
-test energy_note.garbled_measured_file_fails {
+test energy_split.garbled_measured_file_fails {
     write_file $scratch/measured.tcl "# tclsh sizer/energy_split.tcl measure x ff_hot y\n\{unbalanced\n"
     expect_error {measured split*} {energy_split::load $scratch/measured.tcl}
+}
+
+test energy_split.measured_file_without_decisions_fails {
+    set result [dict create sizes x measured_sizes x corner ff_hot window {15.9n 19.9n} input 0.001 second_input 0.02 \
+        energies {} energies_second {} paths_schematic {} paths_extracted {} groups {} groups_second {}]
+    write_file $scratch/measured.tcl "# tclsh sizer/energy_split.tcl measure x ff_hot y\n$result\n"
+    expect_error {*no decisions} {energy_split::load $scratch/measured.tcl}
 }
