@@ -95,6 +95,7 @@ predictions: tables netlist layout
 .PHONY: energy-split
 SIZES ?= $(SKY130_SIZES)
 CORNER ?= ff_hot
+# The energy model is held against the committed cell, and the two references calibrate its crowbar share
 REFERENCES ?= design/sky130/attempts/first.sizes.tcl design/sky130/attempts/wide_latch.sizes.tcl
 
 # A reference whose name matches another cell's lands in the same folder, and the note then fails on it

@@ -91,8 +91,12 @@ foreach units {6 12} {
         }
     }
 }
+# The tail keeps at least two units of eight fingers. The engine has no model of wiring resistance, and the drawn
+# tail of two units of six fingers put enough resistance in the tail node that the extracted cell took 760 ps at
+# ss_cold and raised the wrong output at 0.45 VDD and -100 mV at tt, where its schematic with the wiring table's
+# capacitors took 594 ps and decided right. Shorting the tail node's extracted resistors alone gave 527 ps at tt.
 set tail {}
-foreach {units fingers} {2 4 2 6 2 8 4 6} {
+foreach {units fingers} {2 8 4 6} {
     lappend tail [list tail [list units $units fingers $fingers w 2.0]]
 }
 set latch_p {}
