@@ -86,7 +86,8 @@ proc study::worst {figures row} {
 
 # FRONT
 # Every latch NMOS and input choice of the kit's grid on the written design's other devices, predicted with the
-# engine's corrections and calibration of its last run
+# engine's corrections and calibration of its last run. Returns the points and the count of designs that a model
+# refused, which the note prints.
 proc study::scan {result folder} {
     set kitname [dict get $result kit]
     set kit [sizes::kit $kitname]
@@ -103,14 +104,18 @@ proc study::scan {result folder} {
     offset::use [dict get $result calibration]
     file mkdir $folder
     set points {}
+    set refused 0
     foreach devices [engine::combinations [dict get $result sizes devices] $axes] {
         set sizes [engine::sizes $kitname $devices $folder]
-        if {[catch {engine::predict $sizes} predicted]} continue
+        if {[catch {engine::predict $sizes} predicted]} {
+            incr refused
+            continue
+        }
         lappend points [dict create label [engine::label $devices] predicted $predicted \
             offset [dict get $predicted offset_sigma tt] energy [worst $predicted energy] \
             time [worst $predicted decision_time]]
     }
-    return $points
+    return [dict create points $points refused $refused]
 }
 
 # Points that no other point beats in both offset and the figure, among those whose decision time holds
@@ -287,7 +292,8 @@ proc study::write {result_path records_glob template output plot folder commit} 
     set channel [open $result_path]
     set result [read $channel]
     close $channel
-    set points [scan $result [file join $folder scan]]
+    set scanned [scan $result [file join $folder scan]]
+    set points [dict get $scanned points]
     set energy_front [front $points energy 700]
     set time_front [front $points time 700]
     set attempts [lmap record $records {
@@ -308,7 +314,8 @@ proc study::write {result_path records_glob template output plot folder commit} 
     predictions::fill $template $output [dict create ATTEMPTS [attempt_table $records] \
         FRONT [front_table $energy_front] CHECKED [checked_table $result] \
         NODES [node_table $result $records [file join $folder nodes]] COMMIT $commit \
-        SCANNED [llength $points] HELD [llength $held] \
+        SCANNED [expr {[llength $points] + [dict get $scanned refused]}] REFUSED [dict get $scanned refused] \
+        HELD [llength $held] \
         MONTECARLO [format "%s mV sigma and %s mV mean over %d samples" [number [dict get $montecarlo sigma_mv]] \
             [number [dict get $montecarlo mean_mv]] [llength [dict get $montecarlo offsets_mv]]]]
 }

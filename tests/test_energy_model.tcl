@@ -120,3 +120,45 @@ test energy_model.nokit_fails {
     dict set other kit name nokit
     expect_error {*kit nokit has no rule file*} {energy::predict $other tt 0}
 }
+
+# HELD AGAINST THE ENERGY SPLIT
+# Cells measured by make energy-split at ff_hot (each case file's first line): the committed cell, which make size
+# wrote on 56b6c85 and writes again, and which the model is held against, and the first and wide-latch attempts,
+# on which the crowbar share of kits/sky130.tcl was fitted. A path or a group holds within 25 % of its measured figure, or within 2 % of the
+# cell's energy where the measured figure is under 2 % of it; a total holds within 10 %.
+source sizer/energy_split.tcl
+
+proc holds {model measured total share what} {
+    set bound [expr {abs($measured) < 0.02 * abs($total) ? 0.02 * abs($total) : $share * abs($measured)}]
+    if {abs($model - $measured) > $bound} {
+        error [format "%s: model %.1f fJ, measured %.1f fJ, off by %.1f fJ against %.1f fJ" $what $model $measured \
+            [expr {$model - $measured}] $bound]
+    }
+}
+
+foreach case {written first wide_latch} {
+    set measured [energy_split::load tests/cases/energy_model/$case.tcl]
+    set cell [sizes::read [dict get $measured sizes]]
+    set input [dict get $measured input]
+    set second [dict get $measured second_input]
+    set model(schematic) [energy::split $cell ff_hot 0 $input]
+    set model(extracted) [energy::split $cell ff_hot 1 $input]
+    set model(second) [energy::split $cell ff_hot 1 $second]
+    foreach {view run} {schematic schematic extracted extracted second extracted} {
+        set total [dict get $measured [expr {$view eq "second" ? "energies_second" : "energies"}] $run]
+        test energy_model.${case}_total_$view [list holds [dict get $model($view) energy_fj] $total $total 0.1 "$case $view"]
+        if {$view eq "second"} continue
+        dict for {path figure} [dict get $measured paths_$view] {
+            test energy_model.${case}_${view}_path_$path \
+                [list holds [dict get $model($view) paths $path] $figure $total 0.25 "$case $view $path"]
+        }
+    }
+    foreach {view key run} {extracted groups extracted second groups_second extracted} {
+        set total [dict get $measured [expr {$view eq "second" ? "energies_second" : "energies"}] $run]
+        set suffix [expr {$view eq "second" ? "_second_input" : ""}]
+        dict for {group figure} [dict get $measured $key] {
+            test energy_model.${case}_group_$group$suffix \
+                [list holds [dict get $model($view) groups $group] $figure $total 0.25 "$case $group$suffix"]
+        }
+    }
+}

@@ -5,12 +5,11 @@ The boosted StrongARM takes a quarter of each input device onto CLK. That quarte
 
 ## Result
 
-No design of the engine's grid meets every binding row. Energy is out of reach at every size that the grid holds, and offset is out of reach at any energy that the grid reaches. The written design keeps decision time, cm_ratio and leakage, comes closest to the energy limit, and gives offset its best figure at those rows.
+No design of the engine's grid is predicted to meet every binding row on today's floorplan. The written design keeps decision time, cm_ratio and leakage, misses energy after extraction, and gives offset its figure at those rows. Neither miss is shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet, and the compact latch floorplan with the plan's node budgets is not drawn yet.
 
-- Energy is out of reach because of the wiring. No scanned design that holds decision time is predicted under 375 fJ at its worst corner once extracted, and the written design measured 363 fJ at ff_hot, against 300 fJ. The wiring table puts 11.5 fF on each input-pair drain and 8 fF on each latch node of the written design, little under the first cell's, because most of it is the routing of the floorplan and not the devices. By the engine's energy model with and without the wiring table, that wiring switches about 115 fJ per comparison on the written design. Only a floorplan with shorter routes for DP, DN, LP and LN can win the energy back.
-- Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time. The predicted front runs from about 25 mV at 375 fJ to 13 mV at 500 fJ, where the decision time reaches 680 ps at the slow corners. The wide-latch attempt measured 16.2 mV at 441 fJ and 661 ps after extraction. The 6 mV limit lies far past the end of the grid.
-- The offset model reads under signoff's figures on the attempts, by 22 % on the written design (24.9 against 32.0 mV). Part of that is the spread of 40 samples, about 11 % of a sigma, since the Monte Carlo of make size and signoff draw different samples.
-- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy. The written design measured 662 ps at ss_hot against 624 ps predicted, 5 % under the limit.
+- Energy. The energy split ("Energy split", `doc/energy_split.md`) measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
+- Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time, as the front below shows. The 6 mV limit lies past the end of the grid.
+- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy.
 - The boost costs offset. The plan measured the standard StrongARM of equal dimensions at 4.2 mV over 16 samples, against 19.3 mV for the first boosted cell on the schematic. The engine has no model of the standard cell yet, so the front has no standard points.
 
 ## Attempts
@@ -21,7 +20,7 @@ Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layou
 
 ## Predicted front
 
-The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers @SCANNED@ designs, and @HELD@ of them hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
+The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers @SCANNED@ designs. A model refused @REFUSED@ of them, such as a design outside the wiring table's fitted range, and @HELD@ of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
 
 @FRONT@
 
