@@ -18,17 +18,13 @@ namespace eval energy {
         input          {touching {INP INN}}
         drain_coupling {between {DP DN}}
     }
-    # Phases of one comparison: the states they join, where the capacitors are read, and the paths that feed
-    # each net while it moves, each with its share. A clock edge of 50 ps moves CLK alone, faster than the devices
-    # carry charge, so the nets keep most of what CLK couples onto them. While CLK rises the reset PMOS give back
-    # what they can before they turn off ("held_LP" and so on), and the fall takes the rest away through the tail.
-    # After the falling edge the reset PMOS restore what it pushed
-    # below 0, so that edge is fed as the reset is, with the devices read off, as they are for most of the
-    # charge it couples. In the fall every switched net goes down through the tail. In regeneration LATCHPN lifts
-    # LN back and INVPP lifts OUTP. In reset LATCHNP, its gate on LN, joins LP to DP, so RESETLP and RESETDP lift
-    # both in the share of their currents ("reset_latch", "reset_drain"), and with them the half of the tail node
-    # below DP. RESETDN lifts DN and the other half. RESETLN and LATCHPN, whose gate is LP, hold LN ("hold_reset",
-    # "hold_latch"). Each share is read where the phase reads its capacitors.
+    # Phases of one comparison: the states they join, where the capacitors are read, and the paths that feed each
+    # net while it moves, with their shares. The clock edges take 50 ps, less than the devices need to move charge,
+    # so the nets keep most of what CLK couples onto them. While CLK rises the reset PMOS give back what they can
+    # before they turn off ("held_LP" and so on), and the fall takes the rest away through the tail. After the
+    # falling edge the reset PMOS restore what it pushed below 0, so that edge is fed as the reset is, with the
+    # devices read off, as they are for most of the charge that it couples. In the fall every switched net goes
+    # down through the tail, and in regeneration LATCHPN lifts LN back and INVPP lifts OUTP.
     variable phases {
         rising_edge  reset             reset_clock_high  middle {LP {RESETLP held_LP} DP {RESETDP held_DP} DN {RESETDN held_DN} LN {RESETLN held_LN}}
         fall         reset_clock_high  balanced          middle {}
@@ -36,6 +32,9 @@ namespace eval energy {
         falling_edge decided           decided_clock_low end    restore
         reset        decided_clock_low reset             middle restore
     }
+    # Paths of the reset. LATCHNP, its gate on LN, joins LP to DP, so RESETLP and RESETDP lift both in the share of
+    # their currents, and with them the half of the tail node below DP. RESETDN lifts DN and the other half.
+    # RESETLN and LATCHPN, whose gate is LP, hold LN. Each share is read where the phase reads its capacitors.
     variable restore {
         LP   {RESETLP reset_latch RESETDP reset_drain}
         DP   {RESETLP reset_latch RESETDP reset_drain}
