@@ -7,16 +7,16 @@ namespace eval energy {
     variable period 4e-9
     # Paths of VDD's charge: the devices that VDD feeds, the bulk of the PMOS, and the wiring to VDD
     variable paths {RESETLP RESETLN RESETDP RESETDN LATCHPP LATCHPN INVPP INVPN bulk wiring}
-    # Groups of nets whose wiring the split sets to zero. A touching group takes every capacitor with an end on
-    # one of its nets, a between group only those with both ends on its nets.
+    # Groups of nets whose wiring the split sets to zero, in the model and in the measured split. A touch group
+    # takes every capacitor with an end on one of its nets, a between group only those that join two of its nets.
     variable groups {
-        latch          {touching {LP LN}}
-        clock          {touching {CLK}}
-        output         {touching {OUTP OUTN}}
-        drain          {touching {DP DN}}
-        tail           {touching {TAIL}}
-        input          {touching {INP INN}}
-        drain_coupling {between {DP DN}}
+        latch          {touch LP LN}
+        clock          {touch CLK}
+        output         {touch OUTP OUTN}
+        drain          {touch DP DN}
+        tail           {touch TAIL}
+        input          {touch INP INN}
+        drain_coupling {between DP DN}
     }
     # Phases of one comparison: the states they join, where the capacitors are read, and the paths that feed each
     # net while it moves, with their shares. The clock edges take 50 ps, less than the devices need to move charge,
@@ -96,19 +96,31 @@ proc energy::totals {couplings} {
     return $totals
 }
 
+# Whether a capacitor between nets a and b belongs to a group
+proc energy::in_group {group a b} {
+    variable groups
+    if {![dict exists $groups $group]} {
+        error "no wiring group $group; groups are [dict keys $groups]"
+    }
+    set nets [lassign [dict get $groups $group] rule]
+    if {$rule eq "touch"} {
+        return [expr {$a in $nets || $b in $nets}]
+    }
+    return [expr {$a ne $b && $a in $nets && $b in $nets}]
+}
+
 # The couplings left once a group's wiring is at zero
 proc energy::without {couplings group} {
     variable groups
     if {![dict exists $groups $group]} {
         error "no wiring group $group; groups are [dict keys $groups]"
     }
-    lassign [dict get $groups $group] mode nets
     set kept {}
     foreach coupling $couplings {
         lassign $coupling net partner
-        set ends [expr {($net in $nets) + ($partner in $nets)}]
-        if {($mode eq "touching" && $ends > 0) || ($mode eq "between" && $ends == 2)} continue
-        lappend kept $coupling
+        if {![in_group $group $net $partner]} {
+            lappend kept $coupling
+        }
     }
     return $kept
 }

@@ -1,19 +1,8 @@
 # Netlists of the energy split: the cell's instances, VDD's paths through 0 V sources and the wiring by group of nets
 
-source [file join [file dirname [file normalize [info script]]] wiring.tcl]
+source [file join [file dirname [file normalize [info script]]] energy.tcl]
 
 namespace eval energy_split {
-    # Groups of nets whose wiring is zeroed: touch zeroes every capacitor with an end on one of the nets,
-    # between only those that join the two nets
-    variable groups {
-        latch          {touch LP LN}
-        clock          {touch CLK}
-        output         {touch OUTP OUTN}
-        drain          {touch DP DN}
-        tail           {touch TAIL}
-        input          {touch INP INN}
-        drain_coupling {between DP DN}
-    }
     variable ports {CLK INP INN OUTP OUTN VDD VSS}
 }
 
@@ -212,19 +201,9 @@ proc energy_split::capacitors {sizes path} {
     return $found
 }
 
-# Whether a capacitor between nets a and b belongs to a group
+# Whether a capacitor between pieces a and b belongs to a group of the energy model
 proc energy_split::in_group {group a b} {
-    variable groups
-    if {![dict exists $groups $group]} {
-        error "no group $group (groups: [dict keys $groups])"
-    }
-    set nets [lassign [dict get $groups $group] rule]
-    set a [wiring::net_of $a]
-    set b [wiring::net_of $b]
-    if {$rule eq "touch"} {
-        return [expr {$a in $nets || $b in $nets}]
-    }
-    return [expr {$a ne $b && $a in $nets && $b in $nets}]
+    return [energy::in_group $group [wiring::net_of $a] [wiring::net_of $b]]
 }
 
 # Copy of a netlist with the capacitors that selection picks scaled by factor; selection is all or a group

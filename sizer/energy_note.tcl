@@ -131,7 +131,7 @@ proc energy_note::groups_table {measured extracted second} {
     set lines [list "| Group | Nets zeroed | Extracted share at $first (fJ) | Model at $first (fJ) | Gap at $first\
         | Extracted share at $other (fJ) | Model at $other (fJ) | Gap at $other |" "|---|---|---|---|---|---|---|---|"]
     foreach group [dict keys [dict get $measured groups]] {
-        set nets [lassign [dict get $energy_split::groups $group] rule]
+        set nets [lassign [dict get $energy::groups $group] rule]
         set nets [expr {$rule eq "touch" ? [join $nets {, }] : "[join $nets { to }] only"}]
         set row [list $group $nets]
         foreach {suffix model} [list "" $extracted _second $second] {

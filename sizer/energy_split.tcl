@@ -242,7 +242,7 @@ proc energy_split::write_text {path text} {
 
 # Runs the schematic and the extracted cell of a sizes file at a corner; writes and returns the result
 proc energy_split::measure {sizes_path corner folder} {
-    variable groups
+    set groups $energy::groups
     variable second_input
     set folder [file normalize $folder]
     set sizes [sizes::read $sizes_path]
