@@ -1,16 +1,15 @@
-<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit d18c3ec. Edit the template. -->
+<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit 19ae3a4. Edit the template. -->
 # Offset study of the boosted comparator on SKY130
 
 The boosted StrongARM takes a quarter of each input device onto CLK. That quarter carries most of the current at VCM = VDD/2, so the integration gain is near 1 and the mismatch of the latch NMOS and of the boost devices reaches the input almost undivided. This note sets the offset sigma against the energy at ff_hot and the decision time at the slow corners, and shows where the binding rows of the specification stop holding together.
 
 ## Result
 
-No design of the engine's grid meets every binding row. Energy is out of reach at every size that the grid holds, and offset is out of reach at any energy that the grid reaches. The written design keeps decision time, cm_ratio and leakage, comes closest to the energy limit, and gives offset its best figure at those rows.
+No design of the engine's grid is predicted to meet every binding row on today's floorplan. The written design keeps decision time, cm_ratio and leakage, misses energy after extraction, and gives offset its figure at those rows. Neither miss is shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet, and the compact latch floorplan with the plan's node budgets is not drawn yet.
 
-- Energy is out of reach because of the wiring. No scanned design that holds decision time is predicted under 375 fJ at its worst corner once extracted, and the written design measured 363 fJ at ff_hot, against 300 fJ. The wiring table puts 11.5 fF on each input-pair drain and 8 fF on each latch node of the written design, little under the first cell's, because most of it is the routing of the floorplan and not the devices. By the engine's energy model with and without the wiring table, that wiring switches about 115 fJ per comparison on the written design. Only a floorplan with shorter routes for DP, DN, LP and LN can win the energy back.
-- Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time. The predicted front runs from about 25 mV at 375 fJ to 13 mV at 500 fJ, where the decision time reaches 680 ps at the slow corners. The wide-latch attempt measured 16.2 mV at 441 fJ and 661 ps after extraction. The 6 mV limit lies far past the end of the grid.
-- The offset model reads under signoff's figures on the attempts, by 22 % on the written design (24.9 against 32.0 mV). Part of that is the spread of 40 samples, about 11 % of a sigma, since the Monte Carlo of make size and signoff draw different samples.
-- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy. The written design measured 662 ps at ss_hot against 624 ps predicted, 5 % under the limit.
+- Energy. The energy split (the note "Energy split") measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
+- Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time, as the front below shows. The 6 mV limit lies past the end of the grid.
+- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy.
 - The boost costs offset. The plan measured the standard StrongARM of equal dimensions at 4.2 mV over 16 samples, against 19.3 mV for the first boosted cell on the schematic. The engine has no model of the standard cell yet, so the front has no standard points.
 
 ## Attempts
@@ -40,24 +39,21 @@ Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layou
 
 ## Predicted front
 
-The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers 408 designs, and 115 of them hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
+The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers 432 designs. A model refused 24 of them, which it cannot solve, such as a design whose input devices are off at the low common mode, and 161 of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
 
 | Offset (mV) | Energy (fJ) | Decision time (ps) | Latch NMOS | Input |
 |---|---|---|---|---|
-| 24.9 | 375 | 640 | nfet_01v8_lvt, 2 × 0.6 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 24.9 | 379 | 665 | nfet_01v8_lvt, 2 × 0.6 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 20.4 | 389 | 608 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 20.1 | 393 | 636 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 17.7 | 396 | 694 | nfet_01v8_lvt, 2 × 1.0 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
-| 17.6 | 413 | 634 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 17.5 | 417 | 667 | nfet_01v8_lvt, 2 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.3 |
-| 17.2 | 417 | 667 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 17.1 | 422 | 686 | nfet_01v8_lvt, 2 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.4 |
-| 16.1 | 429 | 645 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 15.5 | 433 | 682 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 15.2 | 446 | 683 | nfet_01v8_lvt, 4 × 0.75 / 0.25 | 6 units of 2 × 0.6 / 0.3 |
-| 13.8 | 466 | 685 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.3 |
-| 13.3 | 500 | 681 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.84 / 0.4 |
+| 21.1 | 367 | 590 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 19.0 | 374 | 687 | nfet_01v8, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 18.2 | 380 | 606 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 17.8 | 390 | 637 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
+| 16.6 | 391 | 618 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 16.1 | 403 | 684 | nfet_01v8_lvt, 4 × 0.75 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
+| 16.1 | 407 | 654 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
+| 14.9 | 414 | 694 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
+| 14.7 | 419 | 699 | nfet_01v8, 4 × 1.0 / 0.15 | 6 units of 2 × 0.6 / 0.3 |
+| 14.3 | 429 | 656 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.3 |
+| 13.7 | 439 | 681 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.4 |
 
 ![Offset sigma against energy and decision time](offset_study.svg)
 
@@ -69,8 +65,8 @@ The engine's short list, run in ngspice on the schematic, with its predictions f
 
 | Design | tdec_ps ss_cold | tdec_ps ss_hot | energy_fj ff_hot | Predicted offset (mV) | Predicted energy, extracted (fJ) | Predicted decision time, extracted (ps) | Written |
 |---|---|---|---|---|---|---|---|
-| design1 | 371 | 373 | 242 | 24.9 | 376 | 624 | yes |
-| design2 | 394 | 407 | 247 | 29.2 | 379 | 638 |  |
+| design1 | 371 | 373 | 242 | 25.8 | 368 | 620 | yes |
+| design2 | 372 | 375 | 243 | 25.8 | 370 | 621 |  |
 
 ## Wiring of the written design
 
@@ -78,9 +74,9 @@ The wiring table against the extraction of the written design's layout, node by 
 
 | Node | Wiring table (fF) | Extracted (fF) | Gap | First cell, extracted (fF) |
 |---|---|---|---|---|
-| DP | 11.52 | 11.51 | +0% | 11.67 |
-| LP | 8.04 | 8.15 | -1% | 8.22 |
-| TAIL | 14.64 | 14.59 | +0% | 14.79 |
-| OUTP | 3.06 | 3.06 | +0% | 3.08 |
-| CLK | 16.95 | 16.96 | -0% | 17.02 |
-| INP | 5.86 | 5.82 | +1% | 5.83 |
+| DP | 11.40 | 11.51 | -1% | 11.67 |
+| LP | 7.93 | 8.15 | -3% | 8.22 |
+| TAIL | 14.57 | 14.59 | -0% | 14.79 |
+| OUTP | 2.94 | 3.06 | -4% | 3.08 |
+| CLK | 16.87 | 16.96 | -0% | 17.02 |
+| INP | 5.81 | 5.82 | -0% | 5.83 |

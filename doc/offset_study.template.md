@@ -7,7 +7,7 @@ The boosted StrongARM takes a quarter of each input device onto CLK. That quarte
 
 No design of the engine's grid is predicted to meet every binding row on today's floorplan. The written design keeps decision time, cm_ratio and leakage, misses energy after extraction, and gives offset its figure at those rows. Neither miss is shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet, and the compact latch floorplan with the plan's node budgets is not drawn yet.
 
-- Energy. The energy split ("Energy split", `doc/energy_split.md`) measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
+- Energy. The energy split (the note "Energy split") measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
 - Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time, as the front below shows. The 6 mV limit lies past the end of the grid.
 - We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy.
 - The boost costs offset. The plan measured the standard StrongARM of equal dimensions at 4.2 mV over 16 samples, against 19.3 mV for the first boosted cell on the schematic. The engine has no model of the standard cell yet, so the front has no standard points.
@@ -20,7 +20,7 @@ Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layou
 
 ## Predicted front
 
-The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers @SCANNED@ designs. A model refused @REFUSED@ of them, such as a design outside the wiring table's fitted range, and @HELD@ of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
+The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers @SCANNED@ designs. A model refused @REFUSED@ of them, which it cannot solve, such as a design whose input devices are off at the low common mode, and @HELD@ of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
 
 @FRONT@
 
