@@ -1,4 +1,4 @@
-<!-- Written by make predictions (tclsh sizer/predictions.tcl) from doc/predictions.template.md on commit 46eb86a. Edit the template. -->
+<!-- Written by make predictions (tclsh sizer/predictions.tcl) from doc/predictions.template.md on commit f027cf8. Edit the template. -->
 # Predictions against ngspice
 
 The sizing engine predicts the comparator's figures from the gm/ID tables, the fitted AVT and the wiring table, without a simulation. This note sets its predictions for the committed cell `design/sky130/strongarm_boosted.sizes.tcl` beside ngspice, on the schematic and on the extracted cell, and gives one hand calculation for each model. The table is compared and never gated.
@@ -13,8 +13,8 @@ The sizing engine predicts the comparator's figures from the gm/ID tables, the f
 | `sizer/regeneration.tcl` | decision time, cm_ratio | latch start, τ = C/gm of the cross-coupled pair, t3 = τ·ln(swing / (gain × input)), and the output inverter driving 20 fF |
 | `sizer/offset.tcl` | offset sigma | the Pelgrom sigma of each pair from the fitted AVT times its sensitivity (input 1, boost gm_boost/gm_input, latch NMOS 1/gain), calibrated by gate-shift runs |
 | `sizer/noise.tcl` | noise estimate | thermal noise of the input and boost halves over the integration window, the latch pair through the same sensitivities, and the kT/C that the reset devices leave |
-| `sizer/energy.tcl` | energy per comparison | switched capacitance of every node that VDD recharges, times VDD²; the crowbar current is left out |
-| `sizer/wiring.tcl` | wiring of each node | a linear form in the strips, stubs and row length of the devices on the node, fitted from 16 drawn and extracted variants by `make wiring` |
+| `sizer/energy.tcl` | energy per comparison | every device and wiring capacitor by the change of voltage across it over five phases, charged by the path that feeds its net, and the crowbar of the latch and the inverters over the regeneration |
+| `sizer/wiring.tcl` | wiring of each node | a linear form for each pair of nets in the strips, stubs and row length of the devices on one or both nets, fitted from 22 drawn and extracted variants by `make wiring`; a node's wiring is the sum of its pairs |
 
 ## Figures
 
@@ -22,14 +22,14 @@ The model on the schematic leaves the wiring out, and the model with wiring adds
 
 | Figure | Corner | Model, schematic | ngspice, schematic | Gap | Model with wiring | ngspice, extracted | Gap |
 |---|---|---|---|---|---|---|---|
-| tdec_ps | tt | 267 | 299 | -11% | 396 | 445 | -11% |
-| tdec_ps | ss_cold | 326 | 357 | -9% | 482 | 538 | -10% |
-| cm_ratio | tt | 1.18 | 1.14 | +3% | 1.21 | 1.13 | +7% |
-| cm_ratio | ss_cold | 1.23 | 1.13 | +9% | 1.27 | 1.2 | +6% |
-| offset_mv | tt | 16.5 | 19.4 | -15% | 19.5 | 19.7 | -1% |
-| offset_mv | ss_cold | 19.3 | 21.1 | -9% | 21.3 | 25.7 | -17% |
-| energy_fj | ff_hot | 210 | 282 | -26% | 346 | 394 | -12% |
-| noise_mv | tt | 2.84 | none yet |  | 2.06 | none yet |  |
+| tdec_ps | tt | 276 | 305 | -10% | 454 | 530 | -14% |
+| tdec_ps | ss_cold | 337 | 371 | -9% | 551 | 653 | -16% |
+| cm_ratio | tt | 1.16 | 1.12 | +4% | 1.2 | 1.13 | +6% |
+| cm_ratio | ss_cold | 1.21 | 1.12 | +8% | 1.25 | 1.18 | +6% |
+| offset_mv | tt | 20.2 | 24.3 | -17% | 24.7 | 30 | -18% |
+| offset_mv | ss_cold | 23.2 | 26.9 | -14% | 26.4 | 38.4 | -31% |
+| energy_fj | ff_hot | 236 | 242 | -2% | 362 | 363 | -0% |
+| noise_mv | tt | 3.14 | none yet |  | 2.19 | none yet |  |
 
 ## Wiring
 
@@ -37,12 +37,12 @@ The wiring table against the extraction of the committed layout, per node, in fF
 
 | Node | Wiring table (fF) | Extracted (fF) | Gap |
 |---|---|---|---|
-| DP | 11.75 | 11.67 | +1% |
-| LP | 8.21 | 8.22 | -0% |
-| TAIL | 14.82 | 14.79 | +0% |
-| OUTP | 3.06 | 3.08 | -1% |
-| CLK | 16.95 | 17.02 | -0% |
-| INP | 5.86 | 5.83 | +0% |
+| DP | 11.40 | 11.51 | -1% |
+| LP | 7.93 | 8.15 | -3% |
+| TAIL | 14.57 | 14.59 | -0% |
+| OUTP | 2.94 | 3.06 | -4% |
+| CLK | 16.87 | 16.96 | -0% |
+| INP | 5.81 | 5.82 | -0% |
 
 ## Offset calibration
 
@@ -51,16 +51,16 @@ One gate-shift run per pair and point, −10 mV in series with the gates of the 
 | Point | Pair | Measured | Model |
 |---|---|---|---|
 | committed_tt | input | 1.001 | 1.000 |
-| committed_tt | boost | 0.759 | 0.811 |
-| committed_tt | latch_n | 1.087 | 0.863 |
-| committed_tt | latch_p | -0.092 | 0.000 |
-| committed_tt | reset_latch | 0.017 | 0.000 |
-| committed_tt | reset_drain | -0.005 | 0.000 |
+| committed_tt | boost | 0.757 | 0.793 |
+| committed_tt | latch_n | 1.089 | 0.824 |
+| committed_tt | latch_p | -0.067 | 0.000 |
+| committed_tt | reset_latch | 0.021 | 0.000 |
+| committed_tt | reset_drain | -0.006 | 0.000 |
 | committed_ss_cold | input | 1.001 | 1.000 |
-| committed_ss_cold | boost | 0.944 | 1.031 |
-| committed_ss_cold | latch_n | 1.134 | 1.001 |
-| committed_ss_cold | latch_p | -0.043 | 0.000 |
-| committed_ss_cold | reset_latch | 0.023 | 0.000 |
+| committed_ss_cold | boost | 0.927 | 0.995 |
+| committed_ss_cold | latch_n | 1.151 | 0.938 |
+| committed_ss_cold | latch_p | -0.021 | 0.000 |
+| committed_ss_cold | reset_latch | 0.030 | 0.000 |
 | committed_ss_cold | reset_drain | 0.003 | 0.000 |
 | middle | input | 1.001 | 1.000 |
 | middle | boost | 0.790 | 0.822 |
@@ -79,7 +79,7 @@ Each is for the committed sizes at tt, VCM = 0.9 V, wiring left out, with values
 
 **Regeneration** (`models` tests). At the balanced point, LP about 0.83 V, the latch PMOS carries 65.3 µA with gm_p 0.195 mS and gds_p 18.5 µS, and the latch NMOS gm_n 0.585 mS and gds_n 32.8 µS. The input pair in triode, 2.18 mS, keeps 0.779 of gm_n − gds_n, so gm = 0.779 × 0.552 + 0.195 − 0.0185 = 0.607 mS. The latch node carries 12.24 fF of drains, gates and gate-drain terms, so τ = 12.24 fF / 0.607 mS = 20.2 ps. The output inverter PMOS, 170.2 µA, charges 21.42 fF to VDD/2 in 113.2 ps.
 
-**Energy** (`models` tests). One output rises per comparison: (20 + 0.689 + 0.726) fF × 1.8² = 69.4 fJ. Each input-pair drain charges from 0 to VDD with 6.857 fF to ground and 0.500 fF to CLK: 7.357 fF × 1.8² = 23.8 fJ.
+**Energy** (`energy_model` tests). The 20 fF load of the output that rises takes 20 fF × 1.8 V × 1.8 V = 64.8 fJ, all on INVPP, and the load of the output that stays low takes nothing. A 1 fF coupling between DP and DN, which rise together, takes nothing from their reset PMOS, and one between LP and OUTP, which move apart, takes 1 fF × 3.6 V = 3.6 fC from RESETLP.
 
 **Offset** (`offset_model.pelgrom_input_pair_by_hand`). The fitted AVT of nfet_01v8 is 7.645 mV·µm, and one side of the input pair is 6 µm at L 0.3 µm, so sigma = 7.645 / √(6 × 0.3) = 5.698 mV at a sensitivity of 1.
 
@@ -95,4 +95,4 @@ Each is for the committed sizes at tt, VCM = 0.9 V, wiring left out, with values
 | reset latch | 2kT·s²/C, C = 6.932 fF | 0.943 mV |
 | total | | 7.429e-6 V², 2.726 mV rms |
 
-**Wiring** (`wiring` tests). DP carries 6.42 µm of strips, 11 stubs and 13.99 µm of row, so the table gives 6.43 + 0.157 × 6.42 + 0.305 × 11 + 0.068 × 13.99 = 11.74 fF.
+**Wiring** (`wiring` tests). DP carries 4.98 µm of strips, 11 stubs and 13.99 µm of row. Its pair with VSS is fitted on these, so the table gives 0.439 + 0.0144 × 11 + 0.0324 × 13.99 = 1.05 fF (the strips take no coefficient), and DP's eleven pairs add up to 11.40 fF.

@@ -13,7 +13,7 @@ The sizing engine predicts the comparator's figures from the gm/ID tables, the f
 | `sizer/regeneration.tcl` | decision time, cm_ratio | latch start, τ = C/gm of the cross-coupled pair, t3 = τ·ln(swing / (gain × input)), and the output inverter driving 20 fF |
 | `sizer/offset.tcl` | offset sigma | the Pelgrom sigma of each pair from the fitted AVT times its sensitivity (input 1, boost gm_boost/gm_input, latch NMOS 1/gain), calibrated by gate-shift runs |
 | `sizer/noise.tcl` | noise estimate | thermal noise of the input and boost halves over the integration window, the latch pair through the same sensitivities, and the kT/C that the reset devices leave |
-| `sizer/energy.tcl` | energy per comparison | switched capacitance of every node that VDD recharges, times VDD²; the crowbar current is left out |
+| `sizer/energy.tcl` | energy per comparison | every device and wiring capacitor by the change of voltage across it over five phases, charged by the path that feeds its net, and the crowbar of the latch and the inverters over the regeneration |
 | `sizer/wiring.tcl` | wiring of each node | a linear form for each pair of nets in the strips, stubs and row length of the devices on one or both nets, fitted from 22 drawn and extracted variants by `make wiring`; a node's wiring is the sum of its pairs |
 
 ## Figures
@@ -44,7 +44,7 @@ Each is for the committed sizes at tt, VCM = 0.9 V, wiring left out, with values
 
 **Regeneration** (`models` tests). At the balanced point, LP about 0.83 V, the latch PMOS carries 65.3 µA with gm_p 0.195 mS and gds_p 18.5 µS, and the latch NMOS gm_n 0.585 mS and gds_n 32.8 µS. The input pair in triode, 2.18 mS, keeps 0.779 of gm_n − gds_n, so gm = 0.779 × 0.552 + 0.195 − 0.0185 = 0.607 mS. The latch node carries 12.24 fF of drains, gates and gate-drain terms, so τ = 12.24 fF / 0.607 mS = 20.2 ps. The output inverter PMOS, 170.2 µA, charges 21.42 fF to VDD/2 in 113.2 ps.
 
-**Energy** (`models` tests). One output rises per comparison: (20 + 0.689 + 0.726) fF × 1.8² = 69.4 fJ. Each input-pair drain charges from 0 to VDD with 6.857 fF to ground and 0.500 fF to CLK: 7.357 fF × 1.8² = 23.8 fJ.
+**Energy** (`energy_model` tests). The 20 fF load of the output that rises takes 20 fF × 1.8 V × 1.8 V = 64.8 fJ, all on INVPP, and the load of the output that stays low takes nothing. A 1 fF coupling between DP and DN, which rise together, takes nothing from their reset PMOS, and one between LP and OUTP, which move apart, takes 1 fF × 3.6 V = 3.6 fC from RESETLP.
 
 **Offset** (`offset_model.pelgrom_input_pair_by_hand`). The fitted AVT of nfet_01v8 is 7.645 mV·µm, and one side of the input pair is 6 µm at L 0.3 µm, so sigma = 7.645 / √(6 × 0.3) = 5.698 mV at a sensitivity of 1.
 
