@@ -26,7 +26,7 @@ The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netg
 | Folder | Contents |
 |---|---|
 | gmid/ | the gm/ID sweeps, the table reader and interpolation, and the Pelgrom fit |
-| sizer/ | the sizes file reader, the ngspice runner that every simulation shares, the engine's models with their wiring table and offset calibration points, and the engine itself |
+| sizer/ | the sizes file reader, the ngspice runner that every simulation shares, the engine's models with their wiring table and offset calibration points, the engine itself, and the energy split that measures where the energy goes |
 | kits/ | one Tcl file for each kit: device names, model headers, table grids, the engine's search grid and layout rules |
 | emit/ | the netlist writer |
 | layout/ | the Magic Tcl layout generator |
