@@ -82,6 +82,21 @@ wiring: $(LAYOUT_SOURCES)
 	done
 	tclsh sizer/wiring.tcl fit sky130 build/wiring/sky130 $(WIRING_SIZES)
 
+# BUDGETS
+# The committed cell drawn, extracted and held against the kit's wiring budgets. make test leaves it out. It must
+# not run beside make wiring or make energy-split, because signoff extract writes every cell to build/extracted/.
+.PHONY: budgets
+BUDGETS_FOLDER := build/budgets/strongarm_boosted
+
+budgets: $(LAYOUT_SOURCES)
+	rm -rf $(BUDGETS_FOLDER)
+	mkdir -p $(BUDGETS_FOLDER)
+	LAYOUT_SIZES=$(SKY130_SIZES) LAYOUT_VARIANT=boosted LAYOUT_GDS=$(BUDGETS_FOLDER)/strongarm_boosted.gds \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/generate.tcl > $(BUDGETS_FOLDER)/layout.log 2>&1 \
+		|| { tail -20 $(BUDGETS_FOLDER)/layout.log; exit 1; }
+	tclsh sizer/wiring.tcl measure $(SKY130_SIZES) $(BUDGETS_FOLDER) > /dev/null
+	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv
+
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md. It runs
 # outside CI, because the table is compared and never gated.

@@ -51,6 +51,22 @@ set kit(table_terms) {
 # attempts at ff_hot, whose figures stand in tests/cases/energy_model/. The written cell is held against it.
 set kit(energy_crowbar) {latch_rising 0.78}
 
+# WIRING BUDGETS
+# From the plan's node budgets, section Layout. Each entry is a node, then total or a partner net, then the
+# most wiring in fF that the extracted cell may put there. The outputs' load lies outside the cell.
+set kit(wiring_budgets) {
+    LP   total 3.0
+    LN   total 3.0
+    OUTP total 1.5
+    OUTN total 1.5
+    DP   total 6.0
+    DN   total 6.0
+    CLK  LP    0.2
+    CLK  LN    0.2
+    CLK  DP    0.2
+    CLK  DN    0.2
+}
+
 # gm/ID TABLES
 # Lengths in um, from each device's minimum up; finger width in um
 set kit(table_lengths) {0.15 0.18 0.25 0.3 0.35 0.4 0.5 0.6 0.7 1.0 1.5 2.0}

@@ -360,7 +360,8 @@ proc wiring::read_nodes {path} {
         dict set result $node [dict create wiring $total partners $split junctions [lrange $values end-3 end]]
     }
     if {[dict size $result] != [llength $nodes]} {
-        error "measured nodes $path: [dict size $result] nodes, expected [llength $nodes]"
+        set missing [lmap node $nodes {expr {[dict exists $result $node] ? [continue] : $node}}]
+        error "measured nodes $path: [dict size $result] nodes, expected [llength $nodes] (missing: [join $missing { }])"
     }
     # A pair is one set of capacitors, so both of its nodes must give it alike
     foreach node $nodes {
