@@ -36,9 +36,11 @@ proc layout::shape {segment} {
     variable shapes
     set model [dict get $segment model]
     set up [expr {[dict get $segment gates] eq "up"}]
-    set key [list $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up]
+    # Drain metal1 at the gate end where a segment asks for it
+    set drain_end [expr {[dict exists $segment drain_end] ? [dict get $segment drain_end] : ""}]
+    set key [list $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up $drain_end]
     if {![dict exists $shapes $key]} {
-        dict set shapes $key [draw_device $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up]
+        dict set shapes $key [draw_device $model [dict get $segment w] [dict get $segment l] [dict get $segment nf] $up $drain_end]
     }
     set shape [dict get $shapes $key]
     if {[dict exists $segment flip] && [dict get $segment flip]} {
@@ -77,7 +79,7 @@ proc layout::measure {types x1 y1 x2 y2} {
     return $found
 }
 
-proc layout::draw_device {model w l nf up} {
+proc layout::draw_device {model w l nf up {drain_end ""}} {
     variable generators
     variable draft
     variable top
@@ -89,8 +91,19 @@ proc layout::draw_device {model w l nf up} {
     # whole strip couples it to its neighbours. A coverage of 1 % gives the generator's minimum of one mcon, and the
     # sign anchors it at the bottom (+) or the top (-).
     set coverage [expr {$up ? "+" : "-"}]1
+    set source_coverage $coverage
+    set drain_coverage $coverage
+    # The generator's sources are its odd strips and its drains the even ones, the other way round from ours
+    switch -- $drain_end {
+        "" {}
+        odd_top { set source_coverage -1 }
+        odd_bottom { set source_coverage +1 }
+        even_top { set drain_coverage -1 }
+        even_bottom { set drain_coverage +1 }
+        default { error "device $model: drain end $drain_end is not odd_top, odd_bottom, even_top or even_bottom" }
+    }
     set parameters [dict merge [${kit_namespace}::${generator}_defaults] [dict create \
-        w $w l $l nf $nf m 1 guard 0 topc $up botc [expr {!$up}] viasrc $coverage viadrn $coverage viagate 0 full_metal 0]]
+        w $w l $l nf $nf m 1 guard 0 topc $up botc [expr {!$up}] viasrc $source_coverage viadrn $drain_coverage viagate 0 full_metal 0]]
     set name "${top}_dev[dict size $shapes]"
     cellname create $name
     load $name

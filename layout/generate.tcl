@@ -12,6 +12,8 @@ source [file join $layout::root layout rows.tcl]
 source [file join $layout::root layout tracks.tcl]
 source [file join $layout::root layout channels.tcl]
 source [file join $layout::root layout columns.tcl]
+source [file join $layout::root layout latch.tcl]
+source [file join $layout::root layout latch_wiring.tcl]
 
 # ------------------------------------------------------------------------------------------------ SETUP
 
@@ -80,15 +82,17 @@ proc layout::build {gds_path} {
 
     # FLOORPLAN IN X
     set inputs [input_rows]
-    set rows [dict create tail [tail_row] input_a [dict get $inputs A] input_b [dict get $inputs B] latch [latch_row] pmos [pmos_row]]
+    set block [latch_rows]
+    set rows [dict create tail [tail_row] input_a [dict get $inputs A] input_b [dict get $inputs B] \
+        latch [dict get $block latch] pmos [dict get $block pmos]]
+    variable latch_floor 0
+    variable latch_risers [riser_positions [dict get $rows pmos]]
     # Row sides facing each channel
     set channels {
         channel0 {{} {tail down}}
         channel1 {{tail up} {input_a down}}
         channel2 {{input_a up} {input_b down}}
         channel3 {{input_b up} {latch down}}
-        channel4 {{latch up} {pmos down}}
-        channel5 {{pmos up} {}}
     }
     set x2 0
     dict for {name row} $rows {
@@ -97,10 +101,9 @@ proc layout::build {gds_path} {
     }
     lassign [extent [dict get $rows pmos]] pmos_left pmos_right
     set well_x [expr {max(-$pmos_left, $pmos_right) + [rule nwell_pdiff]}]
-    set ring_inner [grid_up [expr {max($x2 + [margin ring_gap], $well_x + [rule nwell_ptap] + [margin ring_gap])}]]
-    set ring_x [expr {$ring_inner + $ring_width / 2.0}]
 
     # Wire keys of each channel
+    # CLK also reaches the top of the latch block, which counts as one more channel for its column.
     variable channel_index {}
     set channel_keys {}
     dict for {channel sides} $channels {
@@ -109,15 +112,21 @@ proc layout::build {gds_path} {
         foreach side $sides {
             if {![llength $side]} continue
             lassign $side rowname facing
-            foreach pin [pins_of [dict get $rows $rowname] $facing] {
+            foreach pin [row_pins $rowname [dict get $rows $rowname] $facing] {
                 lappend keys [key_of [dict get $pin net] [dict get $pin x]]
             }
         }
         dict set channel_keys $channel [lsort -unique $keys]
     }
+    dict set channel_keys block CLK
     variable connections [plan_connections $channel_keys]
     variable column_spans [dict get $connections spans]
     set columns [assign_columns $column_spans]
+    # CLK column outside the latch block
+    set clock_x [grid_up [expr {max([lindex [dict get $columns CLK] 1], $x2 + [column_half] + [rule m3_space])}]]
+    dict set columns CLK [list -$clock_x $clock_x]
+    set ring_inner [grid_up [expr {max($x2 + [margin ring_gap], $well_x + [rule nwell_ptap] + [margin ring_gap], $clock_x + [column_half] + [margin ring_gap])}]]
+    set ring_x [expr {$ring_inner + $ring_width / 2.0}]
 
     # FLOORPLAN IN Y, CHANNEL BY CHANNEL
     set y $ring_width
@@ -135,17 +144,21 @@ proc layout::build {gds_path} {
                 dict set segment y 0
                 lappend shifted $segment
             }
-            set above [pins_of $shifted $facing]
+            set above [row_pins $rowname $shifted $facing]
         }
         set plan [route $channel $below $above $y]
         set y [dict get $plan y_top]
         if {[llength $upper]} {
             set row [dict get $rows $rowname]
-            set y_next [place_row row $y]
+            if {$rowname eq "latch"} {
+                set y_next [place_latch_row row $y]
+            } else {
+                set y_next [place_row row $y]
+            }
             dict set rows $rowname $row
             # Row above placed
             set id [dict get $plan first_above]
-            foreach pin [pins_of $row $facing] {
+            foreach pin [row_pins $rowname $row $facing] {
                 dict set pin id $id
                 dict set plan pins $id $pin
                 incr id
@@ -160,27 +173,19 @@ proc layout::build {gds_path} {
         }
     }
 
-    # N-WELL AND ITS TAP
-    set tap_y1 $y
+    # PMOS ROW, N-WELL AND ITS TAP
+    set pmos [dict get $rows pmos]
+    set latch_segment [lindex [dict get $rows latch] 0]
+    set well_y1 [expr {[place_pmos_row pmos $y [gate_level $latch_segment]] - [rule nwell_pdiff]}]
+    dict set rows pmos $pmos
+    set tap_y1 [pmos_top $pmos]
     set tap_y2 [expr {$tap_y1 + [rule tap_width]}]
     set ntap_y [expr {($tap_y1 + $tap_y2) / 2.0}]
-    set pmos [dict get $rows pmos]
-    set pbottom 1e9
-    foreach segment $pmos {
-        # Generator's own n-well reaches the gate contacts
-        set shape [shape $segment]
-        set pbottom [expr {min($pbottom, [dict get $segment y] + [dict get $shape pad_y] - [rule contact] / 2.0 - [rule contact_poly])}]
-    }
-    set well_y1 [expr {$pbottom - [rule nwell_pdiff]}]
     set well_y2 [expr {$tap_y2 + [rule nwell_ntap]}]
     set tap_x [expr {$well_x - [rule nwell_ntap]}]
     well_tap [expr {-$tap_x}] $tap_y1 $tap_x $tap_y2
     rectangle nwell [expr {-$well_x}] $well_y1 $well_x $well_y2
-    set latch_top -1e9
-    foreach segment [dict get $rows latch] {
-        set latch_top [expr {max($latch_top, [dict get $segment y] + [dict get [shape $segment] y2])}]
-    }
-    if {$well_y1 - $latch_top < [rule nwell_ndiff] - 1e-9} {
+    if {$well_y1 - $y < [rule nwell_ndiff] - 1e-9} {
         error "the n-well comes within [rule nwell_ndiff] um of the latch NMOS"
     }
 
@@ -195,6 +200,7 @@ proc layout::build {gds_path} {
             draw_gates $segment
         }
     }
+    set block [latch_wiring $rows $ntap_y -$clock_x]
 
     # ROUTING
     set spans {}
@@ -212,6 +218,7 @@ proc layout::build {gds_path} {
                 }
             }
         }
+        if {$key eq "CLK"} { lappend levels [dict get $block clock_level] }
         set reach [expr {[rule via2] / 2.0 + [rule via2_m3_end]}]
         foreach x $xs {
             rectangle m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $reach}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels] + $reach}]
@@ -233,7 +240,10 @@ proc layout::build {gds_path} {
     # PORTS
     label_on VSS m1 -1 0 1 $ring_width
     label_on VDD m1 -1 $tap_y1 1 $tap_y2
-    foreach {net channel} {CLK channel0 INP channel2 INN channel2 OUTP channel5 OUTN channel5} {
+    dict for {net box} [dict get $block outputs] {
+        label_on $net m2 {*}$box
+    }
+    foreach {net channel} {CLK channel0 INP channel2 INN channel2} {
         set found 0
         dict for {key span} [dict get $spans $channel] {
             if {[net_of $key] eq $net && !$found} {

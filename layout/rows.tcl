@@ -161,29 +161,6 @@ proc layout::centroids {rows} {
     return $result
 }
 
-proc layout::latch_row {} {
-    set latch [device latch_n]
-    set inverter [device inverter_n]
-    set nf [dict get $latch fingers]
-    set latch_left [segment LATCHN_L [dict get $latch model] [dict get $latch w] [dict get $latch l] $nf \
-        [source_drain $nf DP LP] [list [list 0 [expr {$nf - 1}] LN]] down]
-    set nf [dict get $inverter fingers]
-    set inverter_left [segment INVN_L [dict get $inverter model] [dict get $inverter w] [dict get $inverter l] $nf \
-        [source_drain $nf VSS OUTP] [list [list 0 [expr {$nf - 1}] LP]] down]
-    return [mirror_row [list $latch_left $inverter_left] down]
-}
-
-proc layout::pmos_row {} {
-    set left {}
-    foreach {name device drain gate} {LATCHP_L latch_p LP LN RESETL_L reset_latch LP CLK INVP_L inverter_p OUTP LP RESETD_L reset_drain DP CLK} {
-        set sizes_of [device $device]
-        set nf [dict get $sizes_of fingers]
-        lappend left [segment $name [dict get $sizes_of model] [dict get $sizes_of w] [dict get $sizes_of l] $nf \
-            [source_drain $nf VDD $drain] [list [list 0 [expr {$nf - 1}] $gate]] down]
-    }
-    return [mirror_row $left down]
-}
-
 # Row extent
 proc layout::extent {row} {
     set x1 1e9
