@@ -177,11 +177,13 @@ set kit(layout_rules) {
 }
 # Via sizes are Magic's, which include the basic metal enclosure; an _end value is the extra enclosure in one
 # direction only. gate_overlap is how far the poly that joins gate fingers overlaps their ends.
-# Floorplan margins
+# Floorplan margins, and the least input and boost length that the generator draws
+# Under input_min_l the inner INP gate stubs of the input rows have no place clear of the INP twist at the axis.
 set kit(layout_margins) {
     device_gap   0.40
     centre_gap   0.60
     ring_gap     0.30
     column_gap   0.10
     twist_gap    0.90
+    input_min_l  0.26
 }

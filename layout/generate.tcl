@@ -12,6 +12,7 @@ source [file join $layout::root layout rows.tcl]
 source [file join $layout::root layout tracks.tcl]
 source [file join $layout::root layout channels.tcl]
 source [file join $layout::root layout columns.tcl]
+source [file join $layout::root layout refusals.tcl]
 
 # ------------------------------------------------------------------------------------------------ SETUP
 
@@ -45,6 +46,7 @@ proc layout::setup {sizes_path variant} {
         }
     }
     check_generator
+    refuse_sizes
 }
 
 # Rule table against the kit's generator
@@ -81,6 +83,7 @@ proc layout::build {gds_path} {
     # FLOORPLAN IN X
     set inputs [input_rows]
     set rows [dict create tail [tail_row] input_a [dict get $inputs A] input_b [dict get $inputs B] latch [latch_row] pmos [pmos_row]]
+    refuse_rows $rows
     # Row sides facing each channel
     set channels {
         channel0 {{} {tail down}}
