@@ -122,6 +122,8 @@ proc layout::draw_device {model w l nf up {drain_end ""}} {
         lappend strips [on_grid [expr {$first + $i * $pitch - $ref_x}]]
     }
     lassign [measure [layer diffusion] -$far -$far $far $far] diffusion_left diffusion_bottom diffusion_right diffusion_top
+    # Poly reach, gate contacts on either end included, for the n-well tap above the PMOS row
+    lassign [measure [concat [layer poly] [layer poly_contact]] -$far -$far $far $far] - poly_bottom - poly_top
     set sign [expr {$up ? 1 : -1}]
     set fingers {}
     set contacts {}
@@ -151,7 +153,7 @@ proc layout::draw_device {model w l nf up {drain_end ""}} {
     return [dict create cell $name ref [list $ref_x $ref_y] strips $strips strip_y [list [expr {$contacts_bottom - $ref_y}] [expr {$contacts_top - $ref_y}]] \
         fingers $fingers contacts $contacts pads $pads pad_y $pad_y pad_w $pad_w \
         x1 [on_grid [expr {$diffusion_left - $ref_x}]] x2 [on_grid [expr {$diffusion_right - $ref_x}]] y1 [expr {$diffusion_bottom - $ref_y}] y2 [expr {$diffusion_top - $ref_y}] \
-        pitch $pitch sign $sign]
+        pitch $pitch sign $sign poly_y [list [expr {$poly_bottom - $ref_y}] [expr {$poly_top - $ref_y}]]]
 }
 
 # Gate group contact row

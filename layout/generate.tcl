@@ -14,6 +14,7 @@ source [file join $layout::root layout channels.tcl]
 source [file join $layout::root layout columns.tcl]
 source [file join $layout::root layout latch.tcl]
 source [file join $layout::root layout latch_wiring.tcl]
+source [file join $layout::root layout refusals.tcl]
 
 # ------------------------------------------------------------------------------------------------ SETUP
 
@@ -47,6 +48,7 @@ proc layout::setup {sizes_path variant} {
         }
     }
     check_generator
+    refuse_sizes
 }
 
 # Rule table against the kit's generator
@@ -85,6 +87,7 @@ proc layout::build {gds_path} {
     set block [latch_rows]
     set rows [dict create tail [tail_row] input_a [dict get $inputs A] input_b [dict get $inputs B] \
         latch [dict get $block latch] pmos [dict get $block pmos]]
+    refuse_rows $rows
     variable latch_floor 0
     variable latch_risers [riser_positions [dict get $rows pmos]]
     # Row sides facing each channel
@@ -200,7 +203,7 @@ proc layout::build {gds_path} {
             draw_gates $segment
         }
     }
-    set block [latch_wiring $rows $ntap_y -$clock_x]
+    set block [latch_wiring $rows $ntap_y -$clock_x $ring_x]
 
     # ROUTING
     set spans {}

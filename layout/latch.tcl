@@ -7,11 +7,6 @@
 # latch and the inverters meets in the gap between the rows. The reset gates face up, where CLK runs along the
 # top of the block, away from the latch nodes. Each device keeps its drain towards the node it serves.
 proc layout::latch_rows {} {
-    foreach name {latch_n latch_p inverter_n inverter_p reset_latch reset_drain} {
-        if {$name ni {latch_n latch_p} && [dict get [device $name] fingers] != 1} {
-            error "device $name: [dict get [device $name] fingers] fingers, but the layout generator draws the reset and inverter devices with one finger"
-        }
-    }
     # The latch and inverter drains take their metal1 at the gap, so that each node's strap only crosses it
     set plan {
         LATCHN_L latch_n     {DP LP 0}   LP  up   odd_top
@@ -101,12 +96,13 @@ proc layout::segment_named {rows name} {
 }
 
 # Pins of the latch row that face the channel below
-# The latch nodes and outputs join inside the block, so only the sources on DP, DN and VSS go down, and a riser
-# from each reset_drain's drain comes down beside the inverters.
+# The latch nodes and outputs join inside the block and the inverter sources run out to the guard ring, so only
+# the latch sources on DP and DN go down, and a riser from each reset_drain's drain comes down beside the
+# inverters.
 proc layout::latch_pins {row} {
     set pins {}
     foreach pin [pins_of $row down] {
-        if {[dict get $pin net] in {DP DN VSS}} { lappend pins $pin }
+        if {[dict get $pin net] in {DP DN}} { lappend pins $pin }
     }
     variable latch_floor
     variable latch_risers
@@ -138,6 +134,14 @@ proc layout::strip_xs {segment net} {
 
 # ------------------------------------------------------------------------------------------------ PLACEMENT
 
+# Drop of the inverter's source via below its pin
+# The VSS line runs out under the output strip's via on the same strip pair, a metal2 spacing below it.
+proc layout::source_drop {segment} {
+    lassign [dict get [shape $segment] strip_y] low high
+    set apart [expr {$high - $low - [rule contact]}]
+    return [grid_up [expr {max(0.0, 2 * [via1_m2_half] + [rule m2_space] - $apart)}]]
+}
+
 # Latch row above y, diffusion tops level, so that the gate contacts line up
 proc layout::place_latch_row {row_name y} {
     upvar $row_name row
@@ -146,7 +150,11 @@ proc layout::place_latch_row {row_name y} {
     set offsets {}
     foreach segment $row {
         set shape [shape $segment]
-        set bottom [expr {min([dict get $shape y1], [lindex [dict get $shape strip_y] 0] + [rule contact] / 2.0 - [rule via1] / 2.0 - [rule via1_end])}]
+        set pin [expr {[lindex [dict get $shape strip_y] 0] + [rule contact] / 2.0}]
+        if {[string match INVN_* [dict get $segment name]]} {
+            set pin [expr {$pin - [source_drop $segment]}]
+        }
+        set bottom [expr {min([dict get $shape y1], $pin - [via1_m2_half])}]
         set reach [expr {max($reach, [dict get $shape y2] - $bottom)}]
         lappend offsets [expr {[dict get $shape pad_y] - [dict get $shape y2]}]
     }

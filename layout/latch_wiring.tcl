@@ -70,7 +70,7 @@ proc layout::pmos_top {pmos} {
     foreach segment $pmos {
         set shape [shape $segment]
         set y [dict get $segment y]
-        set top [expr {max($top, $y + [dict get $shape y2] + [rule diff_space])}]
+        set top [expr {max($top, $y + [dict get $shape y2] + [rule diff_space], $y + [lindex [dict get $shape poly_y] 1] + [rule diff_space])}]
         if {[dict get $segment gates] eq "up"} {
             set top [expr {max($top, $y + [dict get $shape pad_y] + $pad_half + [rule li_space], [gate_level $segment] + [via1_m2_half] + [rule m1_space])}]
         } else {
@@ -83,7 +83,7 @@ proc layout::pmos_top {pmos} {
 # Wiring of both halves
 # Returns the metal2 box of each output strap, for the port labels, and the CLK level and the x of each end of the
 # CLK line on each side.
-proc layout::latch_wiring {rows tap_y clock_x} {
+proc layout::latch_wiring {rows tap_y clock_x ring_x} {
     # Straps at the metal2 width, widened only under their vias
     set strap_half [expr {[rule m2_width] / 2.0}]
     set cross [cross_offset]
@@ -168,6 +168,17 @@ proc layout::latch_wiring {rows tap_y clock_x} {
                 via1_vertical $x $tap_y
                 m2_bar $x $y $x $tap_y $strap_half
             }
+        }
+
+        # VSS TO THE GUARD RING
+        # Metal2 from under the inverter's source, over the drain riser, to the ring's side
+        foreach x [strip_xs $inverter_n VSS] {
+            set pin [pin_level $inverter_n bottom]
+            set y [expr {$pin - [source_drop $inverter_n]}]
+            if {$pin - $y > 1e-6} { m1_stub $x $y $pin }
+            via1_vertical $x $y
+            via1 [expr {$sign * $ring_x}] $y
+            m2_bar $x $y [expr {$sign * $ring_x}] $y $strap_half
         }
 
         # DRAIN RISER
