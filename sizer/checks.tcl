@@ -6,12 +6,16 @@
 # calibration fits. The other pairs keep the phase model (input 1, the rest 0) to save a run each: the input
 # measured 1.00 at every calibration point so far, and latch PMOS and reset pairs under 0.1, which with their
 # Pelgrom sigmas is under 0.5 % of the variance.
+# Energy runs on the schematic with the wiring table's capacitors, so that its correction also covers the
+# energy model's error on the wiring; the wiring is then the table's alone.
 proc engine::check_jobs {label sizes folder} {
     variable script
     set netlist [netlist_file $label $sizes $folder]
+    set wired [netlist_file $label $sizes $folder 1]
     set jobs {}
     foreach {bench corner} {decision ss_cold decision ss_hot energy ff_hot leakage ff_hot} {
-        lappend jobs [bench_job $label.$bench $sizes $netlist $bench $corner $folder]
+        set deck [expr {$bench eq "energy" ? $wired : $netlist}]
+        lappend jobs [bench_job $label.$bench $sizes $deck $bench $corner $folder]
     }
     foreach pair $engine::shifted {
         set run [file join [file normalize $folder] $label.shift.$pair]
@@ -61,7 +65,7 @@ proc engine::own_corrections {sizes figures} {
     foreach row {decision_time cm_ratio energy leakage} {
         dict for {corner value} [dict get $figures $row] {
             if {[string is double -strict $value]} {
-                set model [model $sizes $row $corner 0]
+                set model [model $sizes $row $corner [expr {$row in $engine::wired_rows}]]
                 dict set own $row $corner [expr {$row in $added ? $value - $model : $value / $model}]
             }
         }
@@ -157,14 +161,33 @@ proc engine::decision_job {label sizes corner folder} {
     return [bench_job $label $sizes [netlist_file $label $sizes $folder] decision $corner $folder]
 }
 
-# The schematic netlist of a design in folder
-proc engine::netlist_file {label sizes folder} {
-    set netlist [file join [file normalize $folder] $label.spice]
+# The schematic netlist of a design in folder, with the wiring table's capacitors if wired
+proc engine::netlist_file {label sizes folder {wired 0}} {
+    set netlist [file join [file normalize $folder] $label[expr {$wired ? ".wired" : ""}].spice]
     file mkdir $folder
+    set text [netlist::write $sizes boosted]
+    if {$wired} {
+        set text [wired $sizes $text]
+    }
     set channel [open $netlist w]
-    puts $channel [netlist::write $sizes boosted]
+    puts $channel $text
     close $channel
     return $netlist
+}
+
+# A netlist with one capacitor for each pair of the wiring table, inside its subcircuit
+proc engine::wired {sizes text} {
+    set lines {}
+    set index 0
+    foreach row [wiring::couplings [dict get $sizes kit name] $sizes] {
+        lassign $row net partner farads
+        if {$farads <= 0} continue
+        lappend lines [format "CWIRE%d %s %s %.6e" [incr index] $net $partner $farads]
+    }
+    if {![regexp -lineanchor {^\.ends\M} $text] || !$index} {
+        error "no subcircuit end or no wiring to add in the netlist of [dict get $sizes cell]"
+    }
+    return [regsub -lineanchor {^\.ends\M} $text "[join $lines \n]\n.ends"]
 }
 
 # One bench run at one corner, as a job of ngspice::parallel labelled LABEL.CORNER

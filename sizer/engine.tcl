@@ -18,6 +18,11 @@ namespace eval engine {
     # decision model alone reads 9 to 11 % short of ngspice on the first cell.
     variable guard 0.1
     variable guard_uncorrected 0.2
+    # Energy is checked on the schematic with the wiring table's capacitors (wired_rows), so its guard narrows to
+    # the energy model's largest gap to ngspice in the energy split of the committed cell, 4.3 % on the
+    # schematic, rounded up.
+    variable guards {energy 0.05}
+    variable wired_rows {energy}
     variable noise_target_mv 0.7
     # Corners of each row while screening: the slow corners for time, the fast one for energy and leakage,
     # and tt where the offset row samples mismatch. The checked designs are predicted at all four.

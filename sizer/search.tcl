@@ -23,21 +23,30 @@ proc engine::shortfalls {predicted targets} {
     return $result
 }
 
+# Guard of a row: its own where it has one, the corrected guard once a check has run, doubled before
+proc engine::guard_of {row} {
+    variable corrections
+    variable guards
+    if {![dict size $corrections]} {
+        return $engine::guard_uncorrected
+    }
+    return [expr {[dict exists $guards $row] ? [dict get $guards $row] : $engine::guard}]
+}
+
 # Key of a candidate, compared item by item:
 # - the count of kept rows that miss their guarded limits;
 # - the worst shortfall against its guarded limit of a kept row that misses it, 0 if none does;
+# - the worst shortfall of all rows against their targets, which the offset sets while the kept rows hold;
 # - the worst shortfall against its target of a kept row that holds, 0 once all meet their targets;
-# - the worst shortfall of all rows against their targets;
 # - energy at its worst corner.
 # A kept row that no design holds would otherwise outweigh the margin of every other row, and the margin of
-# the others would be bought with more of the row that misses.
+# the others would be bought with more of the row that misses. Once the kept rows hold their guarded limits,
+# what is left goes to offset rather than to more margin on them.
 proc engine::key {predicted limits} {
     variable kept
     variable rows
-    variable corrections
-    set guard [expr {[dict size $corrections] ? $engine::guard : $engine::guard_uncorrected}]
+    set guarded [dict map {row limit} $limits {expr {$limit * (1 - [guard_of $row])}}]
     set targets [targets $limits]
-    set guarded [dict map {row limit} $limits {expr {$limit * (1 - $guard)}}]
     set against_targets [shortfalls $predicted $targets]
     set against_guarded [shortfalls $predicted $guarded]
     foreach row $rows {
@@ -65,7 +74,7 @@ proc engine::key {predicted limits} {
         }
     }
     set energy [tcl::mathfunc::max {*}[dict values [dict get $predicted energy]]]
-    return [list $missed $missed_worst $held_worst $all_worst $energy]
+    return [list $missed $missed_worst $all_worst $held_worst $energy]
 }
 
 # 1 when candidate a ranks before b. Candidates are {label key}; equal keys fall back to the label, so

@@ -67,6 +67,14 @@ test engine.key_guard_just_past {
     expect {[lindex $key 0] == 0} "629.9 ps should hold: $key"
 }
 
+# Energy has a guard of its own, 5 %, so its guarded limit is 285 fJ
+test engine.key_energy_guard_just_past {
+    set key [engine::key [predicted energy ff_hot 285.1] $limits]
+    expect {[lindex $key 0] == 1} "285.1 fJ should miss the energy guard: $key"
+    set key [engine::key [predicted energy ff_hot 284.9] $limits]
+    expect {[lindex $key 0] == 0} "284.9 fJ should hold: $key"
+}
+
 test engine.key_worst_corner {
     set key [engine::key [predicted decision_time ss_hot 640 decision_time ss_cold 500] $limits]
     expect {[lindex $key 0] == 1} "the worse corner decides: $key"
@@ -104,6 +112,32 @@ test engine.rank_margin_of_held_rows {
     set b [list b [predicted decision_time ss_cold 550]]
     expect {[choice $limits $a $b] eq "b"} "more decision-time margin wins"
     expect {[choice $limits $b $a] eq "b"} "in both orders"
+}
+
+test engine.rank_offset_before_margin_of_held_rows {
+    set a [list a [predicted offset_sigma tt 18 decision_time ss_cold 600 energy ff_hot 280]]
+    set b [list b [predicted offset_sigma tt 22 decision_time ss_cold 500 energy ff_hot 230]]
+    expect {[choice $limits $a $b] eq "a"} "lower offset wins over margin on held rows"
+    expect {[choice $limits $b $a] eq "a"} "in both orders"
+}
+
+test engine.wired_netlist_holds_the_wiring_table {
+    set sizes [sizes::read design/sky130/strongarm_boosted.sizes.tcl]
+    set text [engine::wired $sizes [netlist::write $sizes boosted]]
+    set capacitors [regexp -all -inline -line {^CWIRE\d+ .*$} $text]
+    expect {[llength $capacitors] == [llength [wiring::couplings sky130 $sizes]]} "[llength $capacitors] capacitors"
+    set total 0.0
+    foreach line $capacitors {
+        lassign $line name net partner farads
+        if {"LP" in [list $net $partner]} { set total [expr {$total + $farads}] }
+    }
+    expect {abs($total - [wiring::capacitance sky130 $sizes LP]) < 1e-20} "LP wiring $total"
+    expect {[regexp {CWIRE\d+ [^\n]*\n\.ends } $text]} "the capacitors do not close the subcircuit"
+}
+
+test engine.wired_netlist_without_end_fails {
+    set sizes [sizes::read design/sky130/strongarm_boosted.sizes.tcl]
+    expect_error {no subcircuit end*} {engine::wired $sizes "* no subcircuit\n"}
 }
 
 test engine.rank_equal_shortfalls_fall_back_to_energy {
