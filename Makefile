@@ -83,8 +83,9 @@ wiring: $(LAYOUT_SOURCES)
 	tclsh sizer/wiring.tcl fit sky130 build/wiring/sky130 $(WIRING_SIZES)
 
 # BUDGETS
-# The committed cell drawn, extracted and held against the kit's wiring budgets. make test leaves it out. It must
-# not run beside make wiring or make energy-split, because signoff extract writes every cell to build/extracted/.
+# The committed cell drawn, extracted and held against the kit's wiring budgets, those that signoff/budgets_open
+# holds open excepted. It must not run beside make wiring or make energy-split, because signoff extract writes every
+# cell to build/extracted/.
 .PHONY: budgets
 BUDGETS_FOLDER := build/budgets/strongarm_boosted
 
@@ -95,7 +96,7 @@ budgets: $(LAYOUT_SOURCES)
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/generate.tcl > $(BUDGETS_FOLDER)/layout.log 2>&1 \
 		|| { tail -20 $(BUDGETS_FOLDER)/layout.log; exit 1; }
 	tclsh sizer/wiring.tcl measure $(SKY130_SIZES) $(BUDGETS_FOLDER) > /dev/null
-	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv
+	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv --open signoff/budgets_open
 
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md. It runs
@@ -144,4 +145,4 @@ signoff: sized netlist layout
 unit: tables
 	tclsh tests/run.tcl
 
-test: unit signoff
+test: unit budgets signoff

@@ -91,8 +91,11 @@ set kit(search_start) {
     inverter_n  {model nfet_01v8     units 1 fingers 1 w 0.84 l 0.15}
     inverter_p  {model pfet_01v8     units 1 fingers 1 w 1.26 l 0.18}
 }
+# The latch NMOS keeps the low-VT model. On the compact latch block the engine wrote a standard-VT latch NMOS of
+# two fingers of 0.6 um at 0.15 um, predicted at 28.6 mV of offset, and on the extracted cell 1 of 40 mismatch
+# samples at tt and 4 of 40 at ss_cold decided wrongly at 150 mV, beyond the offset bench's range.
 set latch_n {}
-foreach model {nfet_01v8_lvt nfet_01v8} {
+foreach model {nfet_01v8_lvt} {
     foreach l {0.15 0.25 0.35} {
         foreach {fingers w} {2 0.6 2 1.0 4 0.75 4 1.0} {
             lappend latch_n [list latch_n [list model $model fingers $fingers w $w l $l]]

@@ -137,11 +137,11 @@ proc budgets::measured_on {sizes_path nodes_path} {
     }
 }
 
-# PENDING
-# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a pending list; other rows are skipped
-proc budgets::pending {kitname path} {
+# OPEN BUDGETS
+# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a list; other rows are skipped
+proc budgets::open_list {kitname path} {
     if {![file readable $path]} {
-        error "pending list $path: not found"
+        error "list of open budgets $path: not found"
     }
     set known [lmap entry [budgets $kitname] {lrange $entry 0 1}]
     set result {}
@@ -151,11 +151,11 @@ proc budgets::pending {kitname path} {
     foreach line $lines {
         if {![string match "budget:*" $line]} continue
         if {![regexp {^budget:([^:\s]+):([^:\s]+):([^:\s]+)\s+\S} $line -> kit node partner]} {
-            error "pending list $path: '$line' is not 'budget:KIT:NODE:PARTNER reason'"
+            error "list of open budgets $path: '$line' is not 'budget:KIT:NODE:PARTNER reason'"
         }
         if {$kit ne $kitname} continue
         if {[list $node $partner] ni $known} {
-            error "pending list $path: budget:$kit:$node:$partner names no budget of kit $kitname"
+            error "list of open budgets $path: budget:$kit:$node:$partner names no budget of kit $kitname"
         }
         lappend result [list $node $partner]
     }
@@ -163,8 +163,8 @@ proc budgets::pending {kitname path} {
 }
 
 # Table of the check, and how many rows fail
-# A row over its budget fails unless the pending list holds it, and a pending row whose budget is met fails too.
-proc budgets::command {sizes_path nodes_path {reference_path ""} {pending_path ""}} {
+# A row over its budget fails unless the list of open budgets holds it, and a listed budget that is met fails too.
+proc budgets::command {sizes_path nodes_path {reference_path ""} {open_path ""}} {
     set sizes [sizes::read $sizes_path]
     set kitname [dict get $sizes kit name]
     measured_on $sizes_path $nodes_path
@@ -175,7 +175,7 @@ proc budgets::command {sizes_path nodes_path {reference_path ""} {pending_path "
         lappend lines "budgets scaled by the wiring table's prediction on $sizes_path over $reference_path"
     }
     lappend lines [format "%-5s %-7s %9s %9s %s" node partner figure_fF budget_fF verdict]
-    set open [expr {$pending_path eq "" ? {} : [pending $kitname $pending_path]}]
+    set open [expr {$open_path eq "" ? {} : [open_list $kitname $open_path]}]
     set over 0
     set failed 0
     foreach row [check $kitname $nodes_path $scales] {
@@ -183,9 +183,9 @@ proc budgets::command {sizes_path nodes_path {reference_path ""} {pending_path "
         set listed [expr {[list $node $partner] in $open}]
         if {$verdict eq "over"} {
             incr over
-            if {$listed} { set verdict "over, pending" } else { incr failed }
+            if {$listed} { set verdict "over, open" } else { incr failed }
         } elseif {$listed} {
-            set verdict "ok, but pending: remove the row budget:$kitname:$node:$partner"
+            set verdict "ok, but listed open: remove the row budget:$kitname:$node:$partner"
             incr failed
         }
         lappend lines [format "%-5s %-7s %9.4f %9.4f %s" $node $partner $figure $budget $verdict]
@@ -197,17 +197,17 @@ proc budgets::command {sizes_path nodes_path {reference_path ""} {pending_path "
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set arguments [lrange $argv 1 end]
-    set pending_path ""
-    if {[lindex $arguments end-1] eq "--pending"} {
-        set pending_path [lindex $arguments end]
+    set open_path ""
+    if {[lindex $arguments end-1] eq "--open"} {
+        set open_path [lindex $arguments end]
         set arguments [lrange $arguments 0 end-2]
     }
     if {[lindex $argv 0] ne "check" || [llength $arguments] ni {2 3}} {
-        puts stderr "usage: budgets.tcl check SIZES NODES_TSV ?REFERENCE_SIZES? ?--pending FILE?"
+        puts stderr "usage: budgets.tcl check SIZES NODES_TSV ?REFERENCE_SIZES? ?--open FILE?"
         exit 2
     }
     lassign [concat $arguments {""}] sizes_path nodes_path reference_path
-    if {[catch {budgets::command $sizes_path $nodes_path $reference_path $pending_path} result]} {
+    if {[catch {budgets::command $sizes_path $nodes_path $reference_path $open_path} result]} {
         puts stderr "budgets.tcl: $result"
         exit 1
     }

@@ -163,38 +163,38 @@ test budgets.command_without_its_arguments_fails {
     expect {$status == 2 && [string match "usage:*" $output]} "exit status $status: $output"
 }
 
-# PENDING LIST
-test budgets.pending_over_passes {
-    set path [with_figure pending_dp_over DP total 6.0001]
-    lassign [command check $committed $path --pending tests/cases/budgets/pending_dp.txt] status output
+# OPEN BUDGETS
+test budgets.open_over_passes {
+    set path [with_figure open_dp_over DP total 6.0001]
+    lassign [command check $committed $path --open tests/cases/budgets/open_dp.txt] status output
     expect {$status == 0} "exit status $status: $output"
-    expect {[regexp -line {^DP +total +6.0001 +6.0000 over, pending$} $output]} $output
+    expect {[regexp -line {^DP +total +6.0001 +6.0000 over, open$} $output]} $output
     expect {[regexp -line {^1 of 10 budgets over, 0 failing$} $output]} $output
 }
 
-test budgets.pending_row_does_not_cover_another_node {
-    set path [with_figure pending_dn_over DN total 6.0001]
-    lassign [command check $committed $path --pending tests/cases/budgets/pending_dp.txt] status output
+test budgets.open_row_does_not_cover_another_node {
+    set path [with_figure open_dn_over DN total 6.0001]
+    lassign [command check $committed $path --open tests/cases/budgets/open_dp.txt] status output
     expect {$status == 1} "exit status $status: $output"
     expect {[regexp -line {^DN +total +6.0001 +6.0000 over$} $output]} $output
 }
 
-test budgets.pending_row_of_a_met_budget_fails {
-    lassign [command check $committed $inside --pending tests/cases/budgets/pending_dp.txt] status output
+test budgets.open_row_of_a_met_budget_fails {
+    lassign [command check $committed $inside --open tests/cases/budgets/open_dp.txt] status output
     expect {$status == 1} "exit status $status: $output"
-    expect {[string match "*ok, but pending: remove the row budget:sky130:DP:total*" $output]} $output
+    expect {[string match "*ok, but listed open: remove the row budget:sky130:DP:total*" $output]} $output
 }
 
-test budgets.pending_garbled_row_fails {
-    expect_error {*is not 'budget:KIT:NODE:PARTNER reason'*} {budgets::pending sky130 tests/cases/budgets/pending_garbled.txt}
+test budgets.open_garbled_row_fails {
+    expect_error {*is not 'budget:KIT:NODE:PARTNER reason'*} {budgets::open_list sky130 tests/cases/budgets/open_garbled.txt}
 }
 
-test budgets.pending_unknown_budget_fails {
-    expect_error {*names no budget of kit sky130*} {budgets::pending sky130 tests/cases/budgets/pending_unknown.txt}
+test budgets.open_unknown_budget_fails {
+    expect_error {*names no budget of kit sky130*} {budgets::open_list sky130 tests/cases/budgets/open_unknown.txt}
 }
 
-test budgets.pending_list_missing_fails {
-    lassign [command check $committed $inside --pending $scratch/no_such_pending] status output
+test budgets.open_list_missing_fails {
+    lassign [command check $committed $inside --open $scratch/no_such_list] status output
     expect {$status == 1 && [string match "*not found*" $output]} "exit status $status: $output"
 }
 

@@ -8,8 +8,8 @@ file delete -force $scratch
 file mkdir $scratch
 set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set committed design/sky130/strongarm_boosted.sizes.tcl
-# Budgets that signoff/pending still holds open are left to that list
-set open [budgets::pending sky130 signoff/pending]
+# Budgets that signoff/budgets_open holds open are left to that list
+set open [budgets::open_list sky130 signoff/budgets_open]
 
 # One corner: drawn, checked by signoff, extracted and held against the scaled budgets
 # The configuration takes the corner's name, so that signoff's folder under build/signoff/ is its own.
@@ -48,7 +48,7 @@ proc corner {name sizes} {
 }
 
 # CORNERS OF THE SEARCH GRID
-# grid_least and grid_greatest take every axis of the grid at its least and greatest value
+# grid_least and grid_greatest hold the least and the greatest sizes of the search grid
 test floorplan.grid_least_draws_within_budgets {
     corner grid_least sizer/wiring/sky130/grid_least.sizes.tcl
 }

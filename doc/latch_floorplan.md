@@ -1,0 +1,62 @@
+# Latch floorplan of the SKY130 comparator
+
+The latch pairs, the reset PMOS and the output inverters form one block directly above the input rows. We drew it to bring the cell's wiring under the node budgets of the plan (section "Layout"), which the energy row needs.
+
+## The block
+
+- The NMOS row holds the latch NMOS and the inverter NMOS with their gates up. The PMOS row above holds the latch PMOS and the inverter PMOS with their gates down, so that every gate of a latch or an inverter meets in one gap between the rows. Seen from each half, the latch and its inverter stand as two columns of NMOS below PMOS.
+- Each latch node runs on one metal2 strap across the gap, from the NMOS drain to the PMOS drain. The drains take their metal1 at the gap end (the kit generator's via anchoring), so the strap crosses the gap only.
+- The latch gates cross once near the axis. LP runs on metal2 at the NMOS gate level from its own inverter's gates to a metal1 riser that joins the far latch's gates, and LN does the same at the PMOS gate level.
+- Each reset PMOS of a latch node stands in the PMOS row between the latch and the inverter, and drops on metal2 from its drain to the crossing level. Both drops reach the NMOS gate level, so that LP and LN carry the same wiring.
+- The reset gates face up. CLK runs on metal3 along the top of the block to a column at the cell edge, outside every device.
+- The inverter sources reach the guard ring on metal2, and the drain of each reset PMOS of DP and DN comes down on a metal1 riser beside the inverters to the channel under the block.
+- The common-centroid input rows with their dummies, the mirror symmetry and the guard ring are as before.
+
+The generator refuses a reset or inverter device of more than one finger, because the block lands the inverter gates and the CLK vias beside a single gate contact.
+
+## Wiring by partner net
+
+We extracted the cell with `tclsh sizer/wiring.tcl measure SIZES FOLDER`. Figures are in fF.
+
+- Before: the generator of 9e1bb7d, the sizes committed there.
+- After, same sizes: the generator of 86cd163, the sizes committed at 9e1bb7d.
+- After: the generator and the written sizes of 86cd163.
+
+| Node | Partner | Before | After, same sizes | After |
+|---|---|---|---|---|
+| LP | total | 8.15 | 2.99 | 2.99 |
+| LP | VSS | 1.45 | 0.60 | 0.61 |
+| LP | VDD | 1.48 | 0.91 | 0.92 |
+| LP | DP | 1.37 | 0.28 | 0.28 |
+| LP | DN | 0.80 | 0.10 | 0.10 |
+| LP | LN | 1.32 | 0.80 | 0.80 |
+| LP | OUTP | 0.94 | 0.14 | 0.13 |
+| LP | CLK | 0.75 | 0.12 | 0.12 |
+| OUTP | total | 3.06 | 0.73 | 0.66 |
+| OUTP | VSS | 0.60 | 0.22 | 0.20 |
+| OUTP | VDD | 0.67 | 0.22 | 0.19 |
+| OUTP | DP | 0.34 | 0.10 | 0.09 |
+| OUTP | CLK | 0.29 | 0.04 | 0.04 |
+| CLK | total | 16.96 | 17.19 | 17.31 |
+| CLK | VSS | 9.08 | 10.24 | 10.26 |
+| CLK | VDD | 0.72 | 1.36 | 1.47 |
+| CLK | TAIL | 1.71 | 1.65 | 1.65 |
+| CLK | DP | 0.62 | 0.69 | 0.69 |
+| CLK | LP | 0.75 | 0.12 | 0.12 |
+| CLK | INP | 1.07 | 1.11 | 1.11 |
+| DP | total | 11.51 | 9.93 | 9.92 |
+| DP | VSS | 1.08 | 1.15 | 1.14 |
+| DP | TAIL | 2.92 | 3.25 | 3.25 |
+| DP | DN | 2.84 | 3.05 | 3.05 |
+| DP | INP | 0.71 | 0.75 | 0.75 |
+| DP | CLK | 0.62 | 0.69 | 0.69 |
+
+- LP and LN meet the budget of 3 fF, the outputs that of 1.5 fF, and CLK couples under 0.2 fF to each latch node.
+- CLK keeps its total, now mostly to the guard ring and the n-well tap that its edge column and top run pass.
+- DP and DN stay near 10 fF against 6 fF, and CLK couples 0.69 fF to each against 0.2 fF. Their wiring lies in the input rows and the channels between them, where the boost gates on CLK sit beside the drains. These four budgets stay open in `signoff/budgets_open`, which `make budgets` prints in CI.
+
+## Checks
+
+- `make test` runs `make budgets`, which extracts the committed cell and holds it against the budgets, the open ones excepted.
+- The floorplan test draws the grid's least and greatest corners and the committed sizes, runs signoff's DRC and LVS on each, and holds each against the budgets scaled by the wiring table.
+- Every wiring variant of `make wiring`, the two attempts and the committed sizes draw clean in signoff's DRC and LVS on 86cd163.
