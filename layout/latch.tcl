@@ -9,7 +9,7 @@
 proc layout::latch_rows {} {
     # The latch and inverter drains take their metal1 at the gap, so that each node's strap only crosses it
     set plan {
-        LATCHN_L latch_n     {DP LP 0}   LP  up   odd_top
+        LATCHN_L latch_n     {DP LP 0}   LN  up   odd_top
         INVN_L   inverter_n  {VSS OUTP 1} LP  up   even_top
         LATCHP_L latch_p     {VDD LP 0}  LN  down odd_bottom
         RESETL_L reset_latch {VDD LP 0}  CLK up   {}
@@ -24,7 +24,6 @@ proc layout::latch_rows {} {
         set strips [source_drain $nf $source $drain]
         # Inverter drains face out, to their output strap
         if {$reversed} { set strips [lreverse $strips] }
-        if {$name eq "LATCHN_L"} { set gate LN }
         dict set left $name [segment $name [dict get $sizes_of model] [dict get $sizes_of w] [dict get $sizes_of l] $nf \
             $strips [list [list 0 [expr {$nf - 1}] $gate]] $gates]
         if {$drain_end ne ""} { dict set left $name drain_end $drain_end }
@@ -35,7 +34,6 @@ proc layout::latch_rows {} {
         set shape [shape $segment]
         dict set half $name [list [dict get $shape x1] [dict get $shape x2]]
     }
-    set gap [margin device_gap]
     set latch [expr {max([lindex [dict get $half LATCHN_L] 1], [lindex [dict get $half LATCHP_L] 1]) + [margin centre_gap] / 2.0}]
     set latch [expr {max($latch, [cross_offset] + [latch_margin])}]
     set reset [expr {$latch - [lindex [dict get $half LATCHP_L] 0] + [space_of $left LATCHP_L RESETL_L] + [lindex [dict get $half RESETL_L] 1]}]
@@ -66,7 +64,7 @@ proc layout::cross_offset {} {
     return [grid_up [expr {max([stub_half], [rule via1] / 2.0) + [rule m1_space] / 2.0}]]
 }
 
-# From the crossing's via to the far latch's strap
+# From the crossing's via to the far latch's strap, two grid steps over the metal2 spacing
 proc layout::latch_margin {} {
     return [grid_up [expr {2 * [via1_m2_half] + [rule m2_space] + 0.01}]]
 }

@@ -20,7 +20,7 @@ We extracted the cell with `tclsh sizer/wiring.tcl measure SIZES FOLDER`. Figure
 
 - Before: the generator of 9e1bb7d, the sizes committed there.
 - After, same sizes: the generator of 86cd163, the sizes committed at 9e1bb7d.
-- After: the generator and the written sizes of 86cd163.
+- After: the generator and the written sizes of cabde2b, whose generator is that of 86cd163.
 
 | Node | Partner | Before | After, same sizes | After |
 |---|---|---|---|---|
