@@ -122,9 +122,9 @@ test energy_model.nokit_fails {
 }
 
 # HELD AGAINST THE ENERGY SPLIT
-# Cells measured by make energy-split at ff_hot (each case file's first line): the committed cell, which make size
-# wrote on 56b6c85 and writes again, and which the model is held against, and the first and wide-latch attempts,
-# on which the crowbar share of kits/sky130.tcl was fitted. A path or a group holds within 25 % of its measured figure, or within 2 % of the
+# Cells measured by make energy-split at ff_hot on the compact latch block (each case file's first line): the
+# committed cell that make size writes, and the first and wide-latch attempts, on whose schematic paths the crowbar
+# share of kits/sky130.tcl was fitted. A path or a group holds within 25 % of its measured figure, or within 2 % of the
 # cell's energy where the measured figure is under 2 % of it; a total holds within 10 %.
 source sizer/energy_split.tcl
 

@@ -17,7 +17,7 @@ Over a whole period a capacitor to VDD gives back the charge that it took, so `b
 
 **Two inputs.** At @INPUT@ the extracted cell's own layout offset can decide, so a run with a group's wiring at zero may raise the other output than the cell as extracted. Its share then holds a changed decision and a changed regeneration time besides the wiring's charge. We mark such a share with the output that its run raised. The extracted cell and every wiring run go again at @SECOND_INPUT@, where the input outweighs that offset, and the model is held against these shares as well, with `energy::split` at the same input.
 
-**Model.** The engine's energy model (`sizer/energy.tcl`) counts every device capacitor and every wiring capacitor of the wiring table with the change of voltage across it over five phases: the rising clock edge, the fall to the latch's balanced point, the regeneration, the falling clock edge and the reset. Each end of a capacitor takes its charge from the path that feeds its net in that phase, so a coupling between nets that move together costs nothing and one between nets that move apart counts twice. The model adds the crowbar current of the latch and of the output inverters over the regeneration. The share of that current that the latch PMOS of the rising node carries is the one fitted figure, fitted on the schematic paths of the first and wide-latch cells. `tests/test_energy_model.tcl` holds the model against the measured split of the committed cell, which make size wrote on 56b6c85 and writes again with the repaired model, and of those two cells. Each path and group holds within 25 %, or within 2 % of the cell's energy where the measured figure is under 2 % of it, and each total holds within 10 %. The cases that miss stand in `tests/misses` with their figures.
+**Model.** The engine's energy model (`sizer/energy.tcl`) counts every device capacitor and every wiring capacitor of the wiring table with the change of voltage across it over five phases: the rising clock edge, the fall to the latch's balanced point, the regeneration, the falling clock edge and the reset. Each end of a capacitor takes its charge from the path that feeds its net in that phase, so a coupling between nets that move together costs nothing and one between nets that move apart counts twice. The model adds the crowbar current of the latch and of the output inverters over the regeneration. The share of that current that the latch PMOS of the rising node carries is the one fitted figure, fitted on the schematic paths of the first and wide-latch cells. `tests/test_energy_model.tcl` holds the model against the measured split of the committed cell and of those two cells, measured on the compact latch block. Each path and group holds within 25 %, or within 2 % of the cell's energy where the measured figure is under 2 % of it, and each total holds within 10 %. The cases that miss stand in `tests/misses` with their figures.
 
 Each gap is the model less the ngspice figure, in fJ and, where the ngspice figure is 1 fJ or more in size, in percent of it. The paths table has a gap for the schematic and one for the extracted cell.
 

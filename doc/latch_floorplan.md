@@ -55,6 +55,23 @@ We extracted the cell with `tclsh sizer/wiring.tcl measure SIZES FOLDER`. Figure
 - CLK keeps its total, now mostly to the guard ring and the n-well tap that its edge column and top run pass.
 - DP and DN stay near 10 fF against 6 fF, and CLK couples 0.69 fF to each against 0.2 fF. Their wiring lies in the input rows and the channels between them, where the boost gates on CLK sit beside the drains. These four budgets stay open in `signoff/budgets_open`, which `make budgets` prints in CI.
 
+## Systematic offset
+
+The block is not yet balanced enough for the offset row. Signoff's offset bench gives the written cell a mean of 22.5 mV over 40 samples at tt, against 5.3 mV before. We ran that bench's deck (sample 1 at tt, from `signoff run signoff/sky130.toml` on cabde2b) with mismatch switched off (`MC_MM_SWITCH=0`) on four versions of the extracted netlist.
+
+| Extracted netlist | Offset without mismatch (mV) |
+|---|---|
+| the cell before, 9e1bb7d | 1.0 |
+| the written cell, cabde2b | 16.4 |
+| cabde2b, every resistor at 1 mOhm | 11.0 |
+| cabde2b, every resistor at 1 mOhm and every capacitor at 1e-21 F | 0.0 |
+| cabde2b, resistors shorted and the capacitors on LP and LN at 1e-21 F | 2.4 |
+| cabde2b, resistors shorted and the capacitors on DP, DN and TAIL at 1e-21 F | 4.8 |
+
+- The devices themselves are balanced. The offset comes from the wiring, about 5 mV from its resistance and the rest from its capacitance on the latch nodes and on the drains.
+- The largest unequal pairs are TAIL to DN against TAIL to DP (3.32 against 3.25 fF), LN to VDD against LP to VDD (0.97 against 0.92 fF) and LP to DP against LN to DN (0.28 against 0.25 fF). LP crosses at the NMOS gate level and LN at the PMOS gate level, so LP sees more of the drains and LN more of the n-well. The drains' share comes from the channels under the block, where DP and DN now twist in another channel than before.
+- We have not repaired this yet. It stands in the offset row's pending reason.
+
 ## Checks
 
 - `make test` runs `make budgets`, which extracts the committed cell and holds it against the budgets, the open ones excepted.

@@ -1,4 +1,4 @@
-<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit 19ae3a4. Edit the template. -->
+<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit cabde2b. Edit the template. -->
 # Offset study of the boosted comparator on SKY130
 
 The boosted StrongARM takes a quarter of each input device onto CLK. That quarter carries most of the current at VCM = VDD/2, so the integration gain is near 1 and the mismatch of the latch NMOS and of the boost devices reaches the input almost undivided. This note sets the offset sigma against the energy at ff_hot and the decision time at the slow corners, and shows where the binding rows of the specification stop holding together.
@@ -39,21 +39,25 @@ Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layou
 
 ## Predicted front
 
-The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers 432 designs. A model refused 24 of them, which it cannot solve, such as a design whose input devices are off at the low common mode, and 161 of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
+The engine's models with the wiring table, scaled by its ngspice checks of the last `make size`. The scan takes every latch NMOS and input choice of the kit's search grid on the written design's other devices. It covers 216 designs. A model refused 12 of them, which it cannot solve, such as a design whose input devices are off at the low common mode, and 201 of the others hold decision time at 700 ps at the slow corners. The front below keeps the designs that no other design beats in both offset and energy.
 
 | Offset (mV) | Energy (fJ) | Decision time (ps) | Latch NMOS | Input |
 |---|---|---|---|---|
-| 21.1 | 367 | 590 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 19.0 | 374 | 687 | nfet_01v8, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 18.2 | 380 | 606 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 17.8 | 390 | 637 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 16.6 | 391 | 618 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
-| 16.1 | 403 | 684 | nfet_01v8_lvt, 4 × 0.75 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
-| 16.1 | 407 | 654 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
-| 14.9 | 414 | 694 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
-| 14.7 | 419 | 699 | nfet_01v8, 4 × 1.0 / 0.15 | 6 units of 2 × 0.6 / 0.3 |
-| 14.3 | 429 | 656 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.3 |
-| 13.7 | 439 | 681 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.4 |
+| 24.8 | 277 | 523 | nfet_01v8_lvt, 2 × 0.6 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 20.4 | 283 | 517 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 20.0 | 290 | 531 | nfet_01v8_lvt, 2 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
+| 17.7 | 296 | 537 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 17.2 | 304 | 553 | nfet_01v8_lvt, 4 × 0.75 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
+| 16.3 | 308 | 554 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.3 |
+| 15.8 | 313 | 594 | nfet_01v8_lvt, 4 × 0.75 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
+| 15.6 | 320 | 572 | nfet_01v8_lvt, 4 × 1.0 / 0.15 | 6 units of 2 × 0.42 / 0.4 |
+| 15.1 | 322 | 614 | nfet_01v8_lvt, 4 × 0.75 / 0.25 | 6 units of 2 × 0.42 / 0.4 |
+| 14.7 | 327 | 614 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.42 / 0.3 |
+| 13.9 | 336 | 637 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.42 / 0.4 |
+| 13.3 | 353 | 601 | nfet_01v8_lvt, 4 × 1.0 / 0.25 | 6 units of 2 × 0.6 / 0.4 |
+| 13.2 | 366 | 656 | nfet_01v8_lvt, 4 × 1.0 / 0.35 | 6 units of 2 × 0.6 / 0.3 |
+| 12.4 | 375 | 676 | nfet_01v8_lvt, 4 × 1.0 / 0.35 | 6 units of 2 × 0.6 / 0.4 |
+| 12.3 | 383 | 699 | nfet_01v8_lvt, 4 × 1.0 / 0.35 | 6 units of 2 × 0.6 / 0.5 |
 
 ![Offset sigma against energy and decision time](offset_study.svg)
 
@@ -61,12 +65,13 @@ The plot shows the scanned designs that hold decision time (grey), the predicted
 
 ## Checked designs
 
-The engine's short list, run in ngspice on the schematic, with its predictions for the extracted cell. The Monte Carlo of the written design on the schematic at tt gave 24.9 mV sigma and -9.52 mV mean over 40 samples, with seed 1221.
+The engine's short list, run in ngspice on the schematic, with its predictions for the extracted cell. The Monte Carlo of the written design on the schematic at tt gave 24.6 mV sigma and -9.39 mV mean over 40 samples, with seed 1221.
 
 | Design | tdec_ps ss_cold | tdec_ps ss_hot | energy_fj ff_hot | Predicted offset (mV) | Predicted energy, extracted (fJ) | Predicted decision time, extracted (ps) | Written |
 |---|---|---|---|---|---|---|---|
-| design1 | 371 | 373 | 242 | 25.8 | 368 | 620 | yes |
-| design2 | 372 | 375 | 243 | 25.8 | 370 | 621 |  |
+| design1 | 418 | 405 | 277 | 24.8 | 277 | 522 | yes |
+| design2 | 418 | 406 | 279 | 24.8 | 279 | 523 |  |
+| design3 | 429 | 418 | 286 | 24.7 | 286 | 539 |  |
 
 ## Wiring of the written design
 
@@ -74,9 +79,9 @@ The wiring table against the extraction of the written design's layout, node by 
 
 | Node | Wiring table (fF) | Extracted (fF) | Gap | First cell, extracted (fF) |
 |---|---|---|---|---|
-| DP | 11.40 | 11.51 | -1% | 11.67 |
-| LP | 7.93 | 8.15 | -3% | 8.22 |
-| TAIL | 14.57 | 14.59 | -0% | 14.79 |
-| OUTP | 2.94 | 3.06 | -4% | 3.08 |
-| CLK | 16.87 | 16.96 | -0% | 17.02 |
-| INP | 5.81 | 5.82 | -0% | 5.83 |
+| DP | 9.91 | 9.92 | -0% | 11.67 |
+| LP | 2.96 | 2.99 | -1% | 8.22 |
+| TAIL | 15.12 | 15.18 | -0% | 14.79 |
+| OUTP | 0.65 | 0.66 | -3% | 3.08 |
+| CLK | 17.24 | 17.31 | -0% | 17.02 |
+| INP | 6.43 | 6.44 | -0% | 5.83 |

@@ -5,16 +5,17 @@ The boosted StrongARM takes a quarter of each input device onto CLK. That quarte
 
 ## Result
 
-No design of the engine's grid is predicted to meet every binding row on today's floorplan. The written design keeps decision time, cm_ratio and leakage, misses energy after extraction, and gives offset its figure at those rows. Neither miss is shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet, and the compact latch floorplan with the plan's node budgets is not drawn yet.
+On the compact latch block (the note "Latch floorplan of the SKY130 comparator") the written design meets decision time, cm_ratio, energy and leakage after extraction at every corner, and misses offset. No design of the engine's grid is predicted to meet the offset row. That miss is not shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet.
 
-- Energy. The energy split (the note "Energy split") measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
+- Energy. The floorplan took the wiring of the latch nodes from 8.2 to 3.0 fF and of the outputs from 3.1 to 0.7 fF, and the energy split (the note "Energy split") measures where the rest goes. The engine checks energy on the schematic with the wiring table's capacitors, so its correction covers the energy model's error on the wiring as well, and guards energy by 5 %, just over the model's largest total gap in the split.
 - Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time, as the front below shows. The 6 mV limit lies past the end of the grid.
-- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy.
+- Once the rows that the engine keeps (decision time, cm_ratio, energy, leakage) hold their guarded limits by prediction, it spends the rest on offset rather than on more margin on them. A SAR can calibrate a static offset, but it cannot win back energy or speed.
+- The written cell's offset is worse than the models say. Its sigma is 35.7 mV at tt after extraction against 24.8 mV predicted, with a mean of 22.5 mV: the latch block leaves a systematic offset of 16.4 mV where the floorplan before it left 1.0 mV, from the unequal wiring of LP and LN and of DP and DN and from the wiring's resistance. That asymmetry is not repaired yet.
 - The boost costs offset. The plan measured the standard StrongARM of equal dimensions at 4.2 mV over 16 samples, against 19.3 mV for the first boosted cell on the schematic. The engine has no model of the standard cell yet, so the front has no standard points.
 
 ## Attempts
 
-Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples.
+Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator of the commit in its row, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples.
 
 @ATTEMPTS@
 

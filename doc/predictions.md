@@ -1,4 +1,4 @@
-<!-- Written by make predictions (tclsh sizer/predictions.tcl) from doc/predictions.template.md on commit f027cf8. Edit the template. -->
+<!-- Written by make predictions (tclsh sizer/predictions.tcl) from doc/predictions.template.md on commit cabde2b. Edit the template. -->
 # Predictions against ngspice
 
 The sizing engine predicts the comparator's figures from the gm/ID tables, the fitted AVT and the wiring table, without a simulation. This note sets its predictions for the committed cell `design/sky130/strongarm_boosted.sizes.tcl` beside ngspice, on the schematic and on the extracted cell, and gives one hand calculation for each model. The table is compared and never gated.
@@ -22,14 +22,14 @@ The model on the schematic leaves the wiring out, and the model with wiring adds
 
 | Figure | Corner | Model, schematic | ngspice, schematic | Gap | Model with wiring | ngspice, extracted | Gap |
 |---|---|---|---|---|---|---|---|
-| tdec_ps | tt | 276 | 305 | -10% | 454 | 530 | -14% |
-| tdec_ps | ss_cold | 337 | 371 | -9% | 551 | 653 | -16% |
-| cm_ratio | tt | 1.16 | 1.12 | +4% | 1.2 | 1.13 | +6% |
-| cm_ratio | ss_cold | 1.21 | 1.12 | +8% | 1.25 | 1.18 | +6% |
-| offset_mv | tt | 20.2 | 24.3 | -17% | 24.7 | 30 | -18% |
-| offset_mv | ss_cold | 23.2 | 26.9 | -14% | 26.4 | 38.4 | -31% |
-| energy_fj | ff_hot | 236 | 242 | -2% | 362 | 363 | -0% |
-| noise_mv | tt | 3.14 | none yet |  | 2.19 | none yet |  |
+| tdec_ps | tt | 306 | 335 | -9% | 384 | 377 | +2% |
+| tdec_ps | ss_cold | 377 | 418 | -10% | 471 | 462 | +2% |
+| cm_ratio | tt | 1.13 | 1.1 | +3% | 1.16 | 1.08 | +7% |
+| cm_ratio | ss_cold | 1.17 | 1.1 | +7% | 1.2 | 1.06 | +14% |
+| offset_mv | tt | 20 | 24 | -16% | 24.3 | 29.5 | -18% |
+| offset_mv | ss_cold | 23 | 26.5 | -13% | 26.2 | 39.9 | -35% |
+| energy_fj | ff_hot | 224 | 232 | -3% | 290 | 279 | +4% |
+| noise_mv | tt | 3.18 | none yet |  | 2.5 | none yet |  |
 
 ## Wiring
 
@@ -37,12 +37,12 @@ The wiring table against the extraction of the committed layout, per node, in fF
 
 | Node | Wiring table (fF) | Extracted (fF) | Gap |
 |---|---|---|---|
-| DP | 11.40 | 11.51 | -1% |
-| LP | 7.93 | 8.15 | -3% |
-| TAIL | 14.57 | 14.59 | -0% |
-| OUTP | 2.94 | 3.06 | -4% |
-| CLK | 16.87 | 16.96 | -0% |
-| INP | 5.81 | 5.82 | -0% |
+| DP | 9.91 | 9.92 | -0% |
+| LP | 2.96 | 2.99 | -1% |
+| TAIL | 15.12 | 15.18 | -0% |
+| OUTP | 0.65 | 0.66 | -3% |
+| CLK | 17.24 | 17.31 | -0% |
+| INP | 6.43 | 6.44 | -0% |
 
 ## Offset calibration
 
@@ -51,15 +51,15 @@ One gate-shift run per pair and point, −10 mV in series with the gates of the 
 | Point | Pair | Measured | Model |
 |---|---|---|---|
 | committed_tt | input | 1.001 | 1.000 |
-| committed_tt | boost | 0.757 | 0.793 |
-| committed_tt | latch_n | 1.089 | 0.824 |
-| committed_tt | latch_p | -0.067 | 0.000 |
+| committed_tt | boost | 0.772 | 0.793 |
+| committed_tt | latch_n | 1.063 | 0.824 |
+| committed_tt | latch_p | -0.083 | 0.000 |
 | committed_tt | reset_latch | 0.021 | 0.000 |
-| committed_tt | reset_drain | -0.006 | 0.000 |
+| committed_tt | reset_drain | -0.008 | 0.000 |
 | committed_ss_cold | input | 1.001 | 1.000 |
-| committed_ss_cold | boost | 0.927 | 0.995 |
-| committed_ss_cold | latch_n | 1.151 | 0.938 |
-| committed_ss_cold | latch_p | -0.021 | 0.000 |
+| committed_ss_cold | boost | 0.944 | 0.995 |
+| committed_ss_cold | latch_n | 1.127 | 0.938 |
+| committed_ss_cold | latch_p | -0.030 | 0.000 |
 | committed_ss_cold | reset_latch | 0.030 | 0.000 |
 | committed_ss_cold | reset_drain | 0.003 | 0.000 |
 | middle | input | 1.001 | 1.000 |
