@@ -1,20 +1,21 @@
-<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit cabde2b. Edit the template. -->
+<!-- Written by make study (tclsh sizer/study.tcl) from doc/offset_study.template.md on commit dcdc6f7. Edit the template. -->
 # Offset study of the boosted comparator on SKY130
 
 The boosted StrongARM takes a quarter of each input device onto CLK. That quarter carries most of the current at VCM = VDD/2, so the integration gain is near 1 and the mismatch of the latch NMOS and of the boost devices reaches the input almost undivided. This note sets the offset sigma against the energy at ff_hot and the decision time at the slow corners, and shows where the binding rows of the specification stop holding together.
 
 ## Result
 
-No design of the engine's grid is predicted to meet every binding row on today's floorplan. The written design keeps decision time, cm_ratio and leakage, misses energy after extraction, and gives offset its figure at those rows. Neither miss is shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet, and the compact latch floorplan with the plan's node budgets is not drawn yet.
+On the compact latch block (the note "Latch floorplan of the SKY130 comparator") the written design meets decision time, cm_ratio, energy and leakage after extraction at every corner, and misses offset. No design of the engine's grid is predicted to meet the offset row. That miss is not shown out of reach: that needs the bound of the plan ("Sizing engine"), which is not built yet.
 
-- Energy. The energy split (the note "Energy split") measures where the energy goes, path by path and wiring group by wiring group. On the cell that make size wrote on 56b6c85 the wiring of the latch nodes costs the most, then the clock's coupling and the outputs, and the input-pair drains less, so the earlier reading of this note, which put the wiring's cost on DP and DN, did not hold. The engine's energy model now counts each capacitor by the change of voltage across it and is held against that split.
+- Energy. The floorplan took the wiring of the latch nodes from 8.2 to 3.0 fF and of the outputs from 3.1 to 0.7 fF, and the energy split (the note "Energy split") measures where the rest goes. The engine checks energy on the schematic with the wiring table's capacitors, so its correction covers the energy model's error on the wiring as well, and guards energy by 5 %, just over the model's largest total gap in the split.
 - Offset falls with the area of the latch NMOS and of the input and boost devices, and each step costs energy and slow-corner decision time, as the front below shows. The 6 mV limit lies past the end of the grid.
-- We gave up offset for energy. A SAR can calibrate a static offset, but it cannot win back energy or speed, so the engine ranks the rows that it keeps (decision time, cm_ratio, energy, leakage) before offset and noise. Between energy and decision time it keeps decision time within 90 % of its limit by prediction, because that row holds today and a miss after extraction would fail CI, and spends the rest on energy.
+- Once the rows that the engine keeps (decision time, cm_ratio, energy, leakage) hold their guarded limits by prediction, it spends the rest on offset rather than on more margin on them. A SAR can calibrate a static offset, but it cannot win back energy or speed.
+- The written cell's offset is worse than the models say. Its sigma is 35.7 mV at tt after extraction against 24.8 mV predicted, with a mean of 22.5 mV: the latch block leaves a systematic offset of 16.4 mV where the floorplan before it left 1.0 mV, from the unequal wiring of LP and LN and of DP and DN and from the wiring's resistance. That asymmetry is not repaired yet.
 - The boost costs offset. The plan measured the standard StrongARM of equal dimensions at 4.2 mV over 16 samples, against 19.3 mV for the first boosted cell on the schematic. The engine has no model of the standard cell yet, so the front has no standard points.
 
 ## Attempts
 
-Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples.
+Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator of the commit in its row, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples.
 
 | Attempt | Commit | Corner | tdec_ps | cm_ratio | energy_fj | leakage_na |
 |---|---|---|---|---|---|---|
@@ -26,16 +27,16 @@ Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layou
 | wide_latch | 95712a2 | ss_cold | 661 | 1.28 | 350 | 0.000539 |
 | wide_latch | 95712a2 | ss_hot | 645 | 1.27 | 385 | 0.113 |
 | wide_latch | 95712a2 | ff_hot | 463 | 1.18 | 441 | 3.67 |
-| written | 95712a2 | tt | 530 | 1.13 | 329 | 0.0102 |
-| written | 95712a2 | ss_cold | 653 | 1.18 | 302 | 0.00055 |
-| written | 95712a2 | ss_hot | 662 | 1.18 | 335 | 0.11 |
-| written | 95712a2 | ff_hot | 438 | 1.11 | 363 | 3.67 |
+| written | cabde2b | tt | 377 | 1.08 | 262 | 0.0135 |
+| written | cabde2b | ss_cold | 462 | 1.06 | 249 | 0.000738 |
+| written | cabde2b | ss_hot | 453 | 1.09 | 269 | 0.138 |
+| written | cabde2b | ff_hot | 314 | 1.08 | 279 | 4.34 |
 
 | Attempt | Sizes | offset sigma tt (mV) | offset mean tt (mV) | offset sigma ss_cold (mV) | Command |
 |---|---|---|---|---|---|
 | first | `design/sky130/attempts/first.sizes.tcl` | 22.6 | -0.72 | 29.9 | `signoff run signoff/sky130.toml` |
 | wide_latch | `design/sky130/attempts/wide_latch.sizes.tcl` | 16.2 | 3.07 | 20.5 | `signoff run signoff/sky130.toml --only drc,lvs,pex,spec, with design/sky130/attempts/wide_latch.sizes.tcl copied over design/sky130/strongarm_boosted.sizes.tcl` |
-| written | `design/sky130/strongarm_boosted.sizes.tcl` | 32.0 | 5.33 | 42.1 | `signoff run signoff/sky130.toml, in .ci/run on a clean clone` |
+| written | `design/sky130/strongarm_boosted.sizes.tcl` | 35.7 | 22.5 | 47.9 | `signoff run signoff/sky130.toml` |
 
 ## Predicted front
 
