@@ -88,8 +88,8 @@ test wiring.measured_partners_sum_to_the_total {
     foreach node $wiring::nodes {
         near [tcl::mathop::+ {*}[dict values [dict get $found $node partners]]] [dict get $found $node wiring] 0.001
     }
-    near [dict get $found DP partners LP] 1.4296 1e-9
-    expect {[lindex [dict get [wiring::measured $cases/held_aside.nodes.tsv] DP] 0] == 13.0815}
+    near [dict get $found DP partners LP] 0.3120 1e-9
+    expect {[lindex [dict get [wiring::measured $cases/held_aside.nodes.tsv] DP] 0] == 11.4069}
 }
 
 test wiring.measured_file_cut_fails {
@@ -119,13 +119,13 @@ test wiring.measured_file_without_a_partner_column_fails {
 
 # DP's share to LP raised by 0.002 fF, past the file's rounding, so that its partners no longer add up
 test wiring.measured_partners_off_the_total_fail {
-    set path [edited_nodes off "\t1.4296\t0.8839\t" "\t1.4316\t0.8839\t"]
-    expect_error {*partners of DP add up to 13.0835 fF, not its total 13.0815 fF*} {wiring::read_nodes $path}
+    set path [edited_nodes off "\t0.3120\t0.1141\t" "\t0.3140\t0.1141\t"]
+    expect_error {*partners of DP add up to 11.4090 fF, not its total 11.4069 fF*} {wiring::read_nodes $path}
 }
 
 test wiring.measured_pair_unlike_on_its_two_nodes_fails {
-    set path [edited_nodes unlike "\t1.4296\t0.8839\t" "\t1.4306\t0.8829\t"]
-    expect_error {*DP gives 1.4306 fF to LP, LP gives 1.4296 fF back*} {wiring::read_nodes $path}
+    set path [edited_nodes unlike "\t0.3120\t0.1141\t" "\t0.3130\t0.1131\t"]
+    expect_error {*DP gives 0.3130 fF to LP, LP gives 0.3120 fF back*} {wiring::read_nodes $path}
 }
 
 

@@ -92,7 +92,7 @@ test wiring.range_not_least_to_greatest_fails {
     set fields [split $row \t]
     lassign [split [lindex $fields 12] :] least greatest
     set folder [edited_table range $row [join [lreplace $fields 12 12 $greatest:$least] \t]]
-    expect_error "*range '$greatest:$least' of strips of OUTP in OUTP-VSS is not least:greatest*" {
+    expect_error "*range '$greatest:$least' of strips of OUTP* in OUTP-VSS is not least:greatest*" {
         from_folder $folder $sizes OUTP
     }
 }
@@ -125,10 +125,10 @@ test wiring.table_without_a_row_fails {
     set folder [edited_table no_row "$row\n" ""]
     write_file $folder/sky130.tsv [string map [list "# end $count rows" "# end [expr {$count - 1}] rows"] [read_file $folder/sky130.tsv]]
     expect_error {*no row for LN-OUTN, and it is not listed as dropped*} {from_folder $folder $sizes DP}
-    set line [lindex [regexp -inline -line {^# dropped TAIL VDD .*$} [read_file $committed_table]] 0]
-    expect {$line ne ""} "the committed table drops no TAIL-VDD"
+    set line [lindex [regexp -inline -line {^# dropped LP TAIL .*$} [read_file $committed_table]] 0]
+    expect {$line ne ""} "the committed table drops no LP-TAIL"
     set folder [edited_table no_dropped "$line\n" ""]
-    expect_error {*no row for TAIL-VDD, and it is not listed as dropped*} {from_folder $folder $sizes DP}
+    expect_error {*no row for LP-TAIL, and it is not listed as dropped*} {from_folder $folder $sizes DP}
 }
 
 test wiring.table_of_other_features_fails {
