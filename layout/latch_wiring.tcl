@@ -21,17 +21,6 @@ proc layout::gate_xs {segment} {
     return [lmap x $positions {expr {[dict get $segment x] + $x}}]
 }
 
-# Via1 with its metal1 and metal2 ends along y, for strips a finger pitch apart
-proc layout::via1_vertical {x y} {
-    set half [expr {[rule via1] / 2.0}]
-    set end [rule via1_end]
-    set x [on_grid $x]
-    set y [on_grid $y]
-    cut via1 $x $y $half $half
-    m1 [expr {$x - $half}] [expr {$y - $half - $end}] [expr {$x + $half}] [expr {$y + $half + $end}]
-    rectangle m2 [expr {$x - $half}] [expr {$y - $half - $end}] [expr {$x + $half}] [expr {$y + $half + $end}]
-}
-
 # Metal2 strap of a given half width
 proc layout::m2_bar {x1 y1 x2 y2 half} {
     rectangle m2 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
@@ -105,7 +94,7 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
             set y [pin_level $segment $end]
             set on_strap 0
             foreach x [strip_xs $segment $own] {
-                via1_vertical $x $y
+                via1 $x $y along
                 m2_bar $x $y $strap_x $y $strap_half
                 if {abs($x - $strap_x) < 1e-6} { set on_strap 1 }
             }
@@ -138,7 +127,7 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         # carry equal wiring.
         set y [pin_level $reset_latch bottom]
         foreach x [strip_xs $reset_latch $own] {
-            via1_vertical $x $y
+            via1 $x $y along
             m2_bar $x $y $x $low $strap_half
         }
 
@@ -147,7 +136,7 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         foreach {segment end} [list $inverter_n top $inverter_p bottom] {
             set y [pin_level $segment $end]
             foreach x [strip_xs $segment $out] {
-                via1_vertical $x $y
+                via1 $x $y along
                 lappend ends $x $y
             }
         }
@@ -164,8 +153,8 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         foreach segment [list $reset_latch $reset_drain] {
             foreach x [strip_xs $segment VDD] {
                 set y [pin_level $segment bottom]
-                via1_vertical $x $y
-                via1_vertical $x $tap_y
+                via1 $x $y along
+                via1 $x $tap_y along
                 m2_bar $x $y $x $tap_y $strap_half
             }
         }
@@ -176,7 +165,7 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
             set pin [pin_level $inverter_n bottom]
             set y [expr {$pin - [source_drop $inverter_n]}]
             if {$pin - $y > 1e-6} { m1_stub $x $y $pin }
-            via1_vertical $x $y
+            via1 $x $y along
             via1 [expr {$sign * $ring_x}] $y
             m2_bar $x $y [expr {$sign * $ring_x}] $y $strap_half
         }

@@ -86,12 +86,18 @@ proc layout::via1_m1_half {} {
     return [list [expr {[rule via1] / 2.0}] [expr {[rule via1] / 2.0 + [rule via1_end]}]]
 }
 
-proc layout::via1 {x y} {
+# Via1, its metal2 ends along x, or with both ends along y for strips a finger pitch apart
+proc layout::via1 {x y {ends across}} {
     set half [expr {[rule via1] / 2.0}]
     set end [rule via1_end]
     set x [on_grid $x]
     set y [on_grid $y]
     cut via1 $x $y $half $half
+    if {$ends eq "along"} {
+        m1 [expr {$x - $half}] [expr {$y - $half - $end}] [expr {$x + $half}] [expr {$y + $half + $end}]
+        rectangle m2 [expr {$x - $half}] [expr {$y - $half - $end}] [expr {$x + $half}] [expr {$y + $half + $end}]
+        return
+    }
     lassign [via1_m1_half] via_half_x via_half_y
     m1 [expr {$x - $via_half_x}] [expr {$y - $via_half_y}] [expr {$x + $via_half_x}] [expr {$y + $via_half_y}]
     rectangle m2 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
