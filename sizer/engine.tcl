@@ -19,8 +19,8 @@ namespace eval engine {
     variable guard 0.1
     variable guard_uncorrected 0.2
     # Energy is checked on the schematic with the wiring table's capacitors (wired_rows), so its guard narrows to
-    # the energy model's largest gap to ngspice in the energy split of the committed cell, 4.3 % on the
-    # schematic, rounded up.
+    # the energy model's largest total gap to ngspice in the energy split of the committed cell, 3.7 % on the
+    # extracted cell, rounded up.
     variable guards {energy 0.05}
     variable wired_rows {energy}
     variable noise_target_mv 0.7
