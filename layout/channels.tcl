@@ -67,11 +67,7 @@ proc layout::route {name below above y_bottom} {
         # Pins with their tracks
         set waiting {}
         foreach wire $wires {
-            if {[dict get $wire net] eq "VDD"} {
-                set track_y [expr {$y_top + 1.0}]
-            } else {
-                set track_y [lindex $levels [dict get $assignment [dict get $wire key]]]
-            }
+            set track_y [lindex $levels [dict get $assignment [dict get $wire key]]]
             foreach pin [dict get $wire pins] {
                 lappend waiting [dict merge $pin [dict create track_y $track_y key [dict get $wire key]]]
             }
@@ -184,7 +180,6 @@ proc layout::candidates {pin} {
 proc layout::draw_channel {plan} {
     variable columns
     variable ring_x
-    variable ntap_y
     set half [track_half]
     # Close stubs of one net share their pads
     # Two via1 pads closer than the metal1 spacing become one bar, and its via1s keep the via spacing. Each side is
@@ -193,10 +188,6 @@ proc layout::draw_channel {plan} {
     foreach stub [dict get $plan stubs] {
         lassign $stub net x from track_y id
         set pin_y [dict get $plan pins $id y]
-        if {$net eq "VDD"} {
-            m1_stub $x $pin_y $ntap_y
-            continue
-        }
         m1_stub $x $pin_y $track_y
         dict lappend groups [list $net $track_y] $x
     }
@@ -233,7 +224,6 @@ proc layout::draw_channel {plan} {
     }
     set inner [expr {[twist_offset] - [track_end]}]
     foreach wire [dict get $plan wires] {
-        if {[dict get $wire net] eq "VDD"} continue
         set key [dict get $wire key]
         set y [lindex [dict get $plan levels] [dict get $plan assignment $key]]
         lassign [wire_span $wire [dict get $plan places]] x1 x2

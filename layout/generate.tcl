@@ -76,7 +76,6 @@ proc layout::build {gds_path} {
     variable columns
     variable ring_x
     variable ring_width
-    variable ntap_y
 
     set draft ${top}_draft
     cellname create $draft

@@ -74,6 +74,10 @@ proc layout::wires {below above channel} {
                 lappend positions [expr {[string match *_L $key] ? -[twist_offset] : [twist_offset]}]
             }
         }
+        # The latch block ties the PMOS sources to the n-well tap, so no channel carries VDD
+        if {$net eq "VDD"} {
+            error "VDD reaches channel $channel, which has no track for it"
+        }
         set sources [lsort -unique [lmap pin $pins {dict get $pin from}]]
         lappend result [dict create key $key net $net pins $pins positions $positions from $sources]
     }
@@ -114,7 +118,6 @@ proc layout::wire_span {wire places} {
 proc layout::units {wires twisted} {
     set by_key {}
     foreach wire $wires {
-        if {[dict get $wire net] eq "VDD"} continue
         dict set by_key [dict get $wire key] $wire
     }
     set units {}

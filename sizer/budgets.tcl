@@ -138,7 +138,7 @@ proc budgets::measured_on {sizes_path nodes_path} {
 }
 
 # OPEN BUDGETS
-# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a list; other rows are skipped
+# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a list; comments and rows of another kind are read past
 proc budgets::open_list {kitname path} {
     if {![file readable $path]} {
         error "list of open budgets $path: not found"
