@@ -3,6 +3,8 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SKY130_SIZES := design/sky130/strongarm_boosted.sizes.tcl
 SKY130_NETLIST := build/sky130/strongarm_boosted.spice
 SKY130_GDS := build/sky130/strongarm_boosted.gds
+SG13G2_SIZES := design/sg13g2/strongarm_boosted.sizes.tcl
+SG13G2_NETLIST := build/sg13g2/strongarm_boosted.spice
 
 .PHONY: all tables gmid-report netlist layout signoff test unit predictions
 .DELETE_ON_ERROR:
@@ -35,21 +37,33 @@ gmid-report: tables
 # SIZING
 # make size writes the committed sizes. CI builds them again under build/, and signoff's [[rebuilt]] holds the
 # committed file equal to that one. The engine's ngspice runs are part of the build, within 5 CPU-minutes.
+# The SG13G2 engine borrows the wiring of the committed SKY130 cell, so it reads that file.
 SKY130_SIZED := build/sky130/size/strongarm_boosted.sizes.tcl
-.PHONY: size sized
+SG13G2_SIZED := build/sg13g2/size/strongarm_boosted.sizes.tcl
+.PHONY: size sized sized-sky130 sized-sg13g2
 
 size: sized
 	cp $(SKY130_SIZED) $(SKY130_SIZES)
+	cp $(SG13G2_SIZED) $(SG13G2_SIZES)
 
-sized: tables
+sized: sized-sky130 sized-sg13g2
+
+sized-sky130: tables
 	mkdir -p build/sky130/size
 	tclsh sizer/engine.tcl size sky130 $(SKY130_SIZED) build/sky130/size/report.md build/sky130/engine
 
+sized-sg13g2: tables
+	mkdir -p build/sg13g2/size
+	tclsh sizer/engine.tcl size sg13g2 $(SG13G2_SIZED) build/sg13g2/size/report.md build/sg13g2/engine
+
 # NETLISTS
-netlist: $(SKY130_NETLIST)
+netlist: $(SKY130_NETLIST) $(SG13G2_NETLIST)
 
 $(SKY130_NETLIST): $(SKY130_SIZES) emit/netlist.tcl sizer/sizes.tcl kits/sky130.tcl
 	tclsh emit/netlist.tcl $(SKY130_SIZES) boosted $@
+
+$(SG13G2_NETLIST): $(SG13G2_SIZES) emit/netlist.tcl sizer/sizes.tcl kits/sg13g2.tcl
+	tclsh emit/netlist.tcl $(SG13G2_SIZES) boosted $@
 
 # LAYOUT
 # layout/generate.tcl sources the other parts of the generator

@@ -90,6 +90,10 @@ proc bench::run {kitname corner deck cells folder {mismatch 0} {seed 1} {vdd ""}
         if {![file readable $path]} {
             error "cell netlist $path: not found"
         }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        ngspice::check_units $kit $text $path
         lappend lines ".include [file normalize $path]"
     }
     # The deck's own vdd comes first and the corner's later one wins

@@ -67,6 +67,14 @@ set kit(wiring_budgets) {
     CLK  DN    0.2
 }
 
+# WIRING LAYERS
+# The two lowest layers that carry the cell's wiring, with their least width in um and Magic's nominal area
+# (aF/um2) and perimeter (aF/um) capacitance to substrate. A kit that borrows this kit's wiring scales it by them.
+set kit(wiring_layers) {
+    li     {width 0.17 area 36.99 perimeter 40.70}
+    metal1 {width 0.14 area 25.78 perimeter 40.57}
+}
+
 # gm/ID TABLES
 # Lengths in um, from each device's minimum up; finger width in um
 set kit(table_lengths) {0.15 0.18 0.25 0.3 0.35 0.4 0.5 0.6 0.7 1.0 1.5 2.0}

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] nodes.tcl]
 
 namespace eval boost {
-    # Least share of the side current that the input devices must carry to count as on
+    # Least share of the side current that the input devices must carry to count as on, unless the kit gives its own
     variable least_input_share 0.01
 }
 
@@ -32,6 +32,7 @@ proc boost::side {sizes corner vcm v drain {clock ""}} {
 # both sides, and the currents and gm of one side there
 proc boost::share {sizes corner vcm} {
     variable least_input_share
+    set least [expr {[dict exists $sizes kit least_input_share] ? [dict get $sizes kit least_input_share] : $least_input_share}]
     set vdd [nodes::vdd $sizes $corner]
     if {![string is double -strict $vcm] || $vcm <= 0 || $vcm > $vdd} {
         error "common mode $vcm is not a voltage between 0 and VDD $vdd V"
@@ -59,7 +60,7 @@ proc boost::share {sizes corner vcm} {
     set v [expr {($low + $high) / 2}]
     lassign [side $sizes $corner $vcm $v $drain] input boost
     set share [expr {$boost / ($input + $boost)}]
-    if {1.0 - $share < $least_input_share} {
+    if {1.0 - $share < $least} {
         error [format "input devices are off at VCM %.3g V: VGS %.3g V, and they carry %.2g %% of the side current" \
             $vcm [expr {$vcm - $v}] [expr {100 * (1.0 - $share)}]]
     }

@@ -180,6 +180,29 @@ proc engine::predict {sizes {corners screen} {own {}}} {
     return $predicted
 }
 
+# Lines that say where a kit with no layout yet takes its wiring from
+proc engine::borrowed_note {kit} {
+    if {![dict exists $kit wiring_borrowed]} {
+        return {}
+    }
+    set terms [dict get $kit wiring_borrowed]
+    return [list "The layout of this kit is not drawn yet. Its wiring is kit [dict get $terms kit]'s table on\
+        [dict get $terms sizes], scaled by [format %.4f [wiring::borrowed_scale $kit [sizes::kit [dict get $terms kit]]]],\
+        the ratio of the kits' metal capacitance per length."]
+}
+
+# Model figures on the schematic, without wiring, at every corner (offset at tt), with the same corrections
+proc engine::schematic_figures {sizes {own {}}} {
+    variable rows
+    set figures [dict create]
+    foreach row $rows {
+        foreach corner [expr {$row eq "offset_sigma" ? {tt} : {tt ss_cold ss_hot ff_hot}}] {
+            dict set figures $row $corner [corrected $row [model $sizes $row $corner 0] [correction $row $corner $own]]
+        }
+    }
+    return $figures
+}
+
 # SIZE
 # Search, check the short list, refit, search again, and write the best checked design with its report
 proc engine::size {kitname output report folder {limits_path ""}} {
@@ -285,9 +308,12 @@ proc engine::size {kitname output report folder {limits_path ""}} {
         front [lmap candidate $ranked {lrange $candidate 0 1}]]
     dict set result predicted $predicted
     dict set result misses [misses $predicted $limits]
+    dict set result schematic [schematic_figures $sizes \
+        [expr {[dict exists $checked $chosen own] ? [dict get $checked $chosen own] : {}}]]
 
     write_sizes $output $kitname [dict get $sizes devices] \
-        "Written by make size (tclsh sizer/engine.tcl size $kitname), the sizing engine's choice; edit kits/$kitname.tcl, not this file"
+        "Written by make size (tclsh sizer/engine.tcl size $kitname), the sizing engine's choice; edit kits/$kitname.tcl, not this file" \
+        [borrowed_note [dict get $sizes kit]]
     set channel [open [file join $folder result.tcl] w]
     puts $channel $result
     close $channel

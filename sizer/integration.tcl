@@ -16,6 +16,11 @@ proc integration::idle_tail {sizes corner vcm} {
     set table [nodes::table [dict get $sizes kit name] [dict get $sizes devices input model] $corner]
     set top [lindex [dict get $table vsb] end]
     set high [expr {min($vcm, $top)}]
+    # The inputs may leak more than the off tail even at VGS 0, as on SG13G2 at ss_hot. The table has no negative
+    # VGS, so the tail is then taken at the common mode, a little below where idle leaves it.
+    if {$high == $vcm && [gap $sizes $corner $vcm $high] > 0} {
+        return $vcm
+    }
     if {[gap $sizes $corner $vcm $high] > 0} {
         error [format "idle tail voltage at VCM %.3g V lies above %.3g V, the top of the input table's VSB range" $vcm $top]
     }
@@ -75,6 +80,9 @@ proc integration::solve {sizes corner vcm {wiring 1} {start ""}} {
     # TAIL FALL
     # The tail switch pulls the node from its start voltage to the integration voltage while CLK rises and the
     # drains already discharge. Each step is at most a fifth of the node's local time constant.
+    # Idle may leave the tail above the drains' mid-fall voltage, as on SG13G2 at ss_cold and 0.85 VDD. The drains
+    # have not fallen that far while the tail is that high, so they are taken the table's least VDS above it.
+    set least_vds [lindex [dict get [nodes::table [dict get $sizes kit name] [dict get $sizes devices input model] $corner] vds] 0]
     set v $start
     set time 0.0
     set drained 0.0
@@ -88,15 +96,16 @@ proc integration::solve {sizes corner vcm {wiring 1} {start ""}} {
         if {[incr step] > $steps} {
             error "tail node at VCM $vcm V did not settle in $steps steps"
         }
-        set net [fall $sizes $corner $vcm $v $drain $clock]
+        set now [expr {max($drain, $v + $least_vds + 1e-3)}]
+        set net [fall $sizes $corner $vcm $v $now $clock]
         set other [expr {$v >= 1e-3 ? $v - 1e-3 : $v + 1e-3}]
-        set conductance [expr {max(($net - [fall $sizes $corner $vcm $other $drain $clock]) / ($v - $other), 1e-9)}]
+        set conductance [expr {max(($net - [fall $sizes $corner $vcm $other $now $clock]) / ($v - $other), 1e-9)}]
         set interval [expr {0.2 * $tail_capacitance / $conductance}]
         if {$edge > 0} {
             set interval [expr {min($interval, $edge / 100)}]
         }
-        lassign [boost::side $sizes $corner $vcm $v $drain $clock] input boost
-        set gm [nodes::gm $sizes $corner input [expr {$vcm - $v}] [expr {$drain - $v}] $v]
+        lassign [boost::side $sizes $corner $vcm $v $now $clock] input boost
+        set gm [nodes::gm $sizes $corner input [expr {$vcm - $v}] [expr {$now - $v}] $v]
         if {$input + $boost > 0 && $drained + ($input + $boost) * $interval > $charge} {
             set interval [expr {($charge - $drained) / ($input + $boost)}]
         }

@@ -38,6 +38,35 @@ proc ngspice::spiceinit {kit folder} {
     close $channel
 }
 
+# SIZES
+# Every w, l, as, ad, ps and pd of a kit device in a netlist needs the kit's unit, because SG13G2 reads a bare
+# number in metres. A bare number there gives time-step failures that look like convergence trouble.
+proc ngspice::check_units {kit text source} {
+    set unit [dict get $kit length_unit]
+    if {$unit eq ""} {
+        return
+    }
+    set models [lmap {name entry} [dict get $kit models] {dict get $entry spice}]
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set device 0
+        foreach model $models {
+            if {[string tolower $model] in $words} {
+                set device 1
+            }
+        }
+        if {!$device} continue
+        foreach word $words {
+            if {[regexp "^(w|l|as|ad|ps|pd)=($number)\$" $word -> key value]} {
+                error "$source line $index: $key=$value has no unit, and kit [dict get $kit name] reads a bare number in metres"
+            }
+        }
+    }
+}
+
 # Runs deck in folder with the kit's .spiceinit beside it; returns the log
 proc ngspice::run {kit folder deck} {
     spiceinit $kit $folder

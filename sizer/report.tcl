@@ -27,6 +27,9 @@ proc engine::report {result} {
     set units {decision_time ps cm_ratio "" offset_sigma mV noise mV energy fJ leakage nA}
     set lines [list "# Sizing engine report, [dict get $result kit]" ""]
     lappend lines "Predicted extracted figures of the written design, from the models with the wiring table, scaled by ngspice over model on the schematic of the checked designs. Margin target [expr {round(100 * [dict get $result margin])}] %." ""
+    foreach note [borrowed_note [dict get $result sizes kit]] {
+        lappend lines $note ""
+    }
 
     # WRITTEN DESIGN
     lappend lines "## Written design" "" "| Device | Model | Units | Fingers | W (um) | L (um) |" "|---|---|---|---|---|---|"
@@ -41,6 +44,15 @@ proc engine::report {result} {
         }
         set unit [dict get $units $row]
         lappend lines "| $row | [number [dict get $result limits $row]] $unit | [number [dict get $result targets $row]] $unit | [join $cells { | }] |"
+    }
+    lappend lines "" "The same models on the schematic, without the wiring table, with the same corrections:" "" \
+        "| Row | Limit | tt | ss_cold | ss_hot | ff_hot |" "|---|---|---|---|---|---|"
+    foreach row $rows {
+        set cells {}
+        foreach corner {tt ss_cold ss_hot ff_hot} {
+            lappend cells [expr {[dict exists $result schematic $row $corner] ? [number [dict get $result schematic $row $corner]] : ""}]
+        }
+        lappend lines "| $row | [number [dict get $result limits $row]] [dict get $units $row] | [join $cells { | }] |"
     }
     lappend lines ""
     if {[llength [dict get $result misses]]} {

@@ -212,8 +212,8 @@ proc engine::search {kitname limits folder} {
 }
 
 # SIZES FILE
-proc engine::write_sizes {path kitname devices first_line} {
-    set lines [list "# $first_line" "kit $kitname" "cell strongarm_boosted"]
+proc engine::write_sizes {path kitname devices first_line {notes {}}} {
+    set lines [list "# $first_line" {*}[lmap note $notes {string cat "# " $note}] "kit $kitname" "cell strongarm_boosted"]
     foreach name $sizes::required {
         set device [dict get $devices $name]
         lappend lines [format "device %-11s %-13s units %d fingers %d w %s l %s" $name [dict get $device model] \

@@ -22,7 +22,7 @@ namespace eval wiring {
     variable tables [dict create]
 }
 
-foreach wiring_part {wiring_features.tcl wiring_extraction.tcl wiring_fit.tcl wiring_table.tcl} {
+foreach wiring_part {wiring_features.tcl wiring_extraction.tcl wiring_fit.tcl wiring_table.tcl wiring_borrowed.tcl} {
     source [file join $wiring_here $wiring_part]
 }
 

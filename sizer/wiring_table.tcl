@@ -167,6 +167,10 @@ proc wiring::evaluate {kitname sizes} {
     variable features
     variable units
     variable evaluated
+    # A kit with no layout yet borrows another kit's rows, whatever its sizes
+    if {[dict exists $sizes kit wiring_borrowed] && [dict get $sizes kit name] eq $kitname} {
+        return [borrowed [dict get $sizes kit]]
+    }
     set table [table $kitname]
     if {[dict get $table kit] ne $kitname} {
         error "the wiring table of $kitname is written for kit [dict get $table kit]"
