@@ -43,7 +43,7 @@ proc engine::report {result} {
             lappend cells [expr {[dict exists $result predicted $row $corner] ? [number [dict get $result predicted $row $corner]] : ""}]
         }
         set unit [dict get $units $row]
-        lappend lines "| $row | [number [dict get $result limits $row]] $unit | [number [dict get $result targets $row]] $unit | [join $cells { | }] |"
+        lappend lines "| $row | [string trim "[number [dict get $result limits $row]] $unit"] | [string trim "[number [dict get $result targets $row]] $unit"] | [join $cells { | }] |"
     }
     lappend lines "" "The same models on the schematic, without the wiring table, with the same corrections:" "" \
         "| Row | Limit | tt | ss_cold | ss_hot | ff_hot |" "|---|---|---|---|---|---|"
@@ -52,7 +52,7 @@ proc engine::report {result} {
         foreach corner {tt ss_cold ss_hot ff_hot} {
             lappend cells [expr {[dict exists $result schematic $row $corner] ? [number [dict get $result schematic $row $corner]] : ""}]
         }
-        lappend lines "| $row | [number [dict get $result limits $row]] [dict get $units $row] | [join $cells { | }] |"
+        lappend lines "| $row | [string trim "[number [dict get $result limits $row]] [dict get $units $row]"] | [join $cells { | }] |"
     }
     lappend lines ""
     if {[llength [dict get $result misses]]} {
