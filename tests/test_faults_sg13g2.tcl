@@ -3,15 +3,25 @@
 set scratch build/tests/faults_sg13g2
 file delete -force $scratch
 file mkdir $scratch
-set parts {emit sizer kits design tests/faults}
+set parts {emit sizer kits design layout tests/faults}
 
-# Patches of the configuration's fault entries, each once
+# Patches of the configuration's fault entries that a bench must catch, each once
 proc fault_patches {config} {
     set channel [open $config]
     set text [read $channel]
     close $channel
-    set patches [lsort -unique [regexp -all -inline -line {^patch = "[^"]+"} $text]]
-    return [lmap line $patches {regexp -inline {tests/faults/[^"]+} $line}]
+    set patches {}
+    foreach entry [lrange [split [regsub -all {\[\[fault\]\]} $text \x01] \x01] 1 end] {
+        if {![regexp -line {^fails = "spec:} $entry]} continue
+        if {![regexp -line {^patch = "([^"]+)"} $entry -> patch]} {
+            error "a fault entry of $config has no patch"
+        }
+        lappend patches $patch
+    }
+    if {![llength $patches]} {
+        error "$config lists no fault that a bench must catch"
+    }
+    return [lsort -unique $patches]
 }
 
 # A copy of the parts that the netlist needs, with patch applied when given; returns the SG13G2 netlist
