@@ -60,3 +60,22 @@ Since commit 95712a2 the committed cell is the one that `make size` writes, and 
 | boost_min_width | cm_ratio | ss_cold | 1.18 | 1.28 | 2.5 |
 
 `make size` runs the two sizes-level faults on the schematic of the written design at every corner and prints the shifts in its report. On 95712a2 the quartered tail moved tdec_ps from 371 to 411 ps at ss_cold, and the boost at one finger of minimum width moved cm_ratio from 1.12 to 1.16 at ss_cold.
+
+## Faults on SG13G2
+
+The SG13G2 layout is not drawn yet, so `signoff/sg13g2.toml` holds only the faults that need no layout, and each must break the row's schematic item. The patch tail_quarter_sg13g2 quarters the tail width in the SG13G2 sizes file. The entry boost_min_width plants the SKY130 patch of the same name, whose netlist writer draws each boost device as one finger at the kit's minimum width, 0.15 um for sg13_lv_nmos. The entry boost_min_width_sizes plants the sizes-file form, which the reader refuses. `tests/test_faults_sg13g2.tcl` holds that each bench fault changes the netlist that signoff reads.
+
+`make size` on commit 2af3562 ran the two sizes-level faults on the schematic of the written design at every corner.
+
+| Fault | Figure | Corner | Written | Faulted | Limit |
+|---|---|---|---|---|---|
+| tail_quarter | tdec_ps | tt | 319 | 394 | 500 |
+| tail_quarter | tdec_ps | ss_cold | 473 | 637 | 500 |
+| tail_quarter | tdec_ps | ss_hot | 414 | 510 | 500 |
+| tail_quarter | tdec_ps | ff_hot | 250 | 306 | 500 |
+| boost_min_width | cm_ratio | tt | 1.15 | 1.23 | 2.5 |
+| boost_min_width | cm_ratio | ss_cold | 1.3 | 1.37 | 2.5 |
+| boost_min_width | cm_ratio | ss_hot | 1.16 | 1.26 | 2.5 |
+| boost_min_width | cm_ratio | ff_hot | 1.1 | 1.14 | 2.5 |
+
+`signoff run signoff/sg13g2.toml` on the same tree caught tail_quarter through decision_time/schematic and boost_min_width_sizes through the reader. It did not catch boost_min_width. The cut boost raises cm_ratio on the schematic by 0.07 at ss_cold, to 1.37, far under the 2.5 limit, so the entry stays on the pending list as a miss.
