@@ -78,3 +78,22 @@ test kit.sg13g2_spiceinit_loads_the_models {
     close $channel
     expect {[string match {*psp103.osdi*} $text] && [string match {*set num_threads=1*} $text]}
 }
+
+# IDLE LEAKAGE
+# The kit's comment gives 3.9 nA/um for sg13_lv_pmos at its idle-off length at ff_hot, VGS 0 and VDS 1.2 V
+test kit.sg13g2_idle_off_pmos_leakage_at_ff_hot {
+    set kit [sizes::kit sg13g2]
+    set length [dict get $kit idle_off_pmos_min_l]
+    set folder $scratch/idle_leakage
+    file mkdir $folder
+    set deck [join [list "Idle-off PMOS leakage at ff_hot" [ngspice::library $kit ff] ".temp 85" \
+        "VDD vdd 0 1.2" "VD d 0 0" "XP d vdd vdd vdd sg13_lv_pmos w=1u l=${length}u ng=1" \
+        ".control" "op" "print i(VD)" ".endc" ".end"] \n]
+    set channel [open $folder/leakage.sp w]
+    puts $channel $deck
+    close $channel
+    set log [ngspice::run $kit $folder leakage.sp]
+    expect {[regexp -line {^i\(vd\) = (\S+)$} $log -> current]} "no current printed"
+    set per_um [expr {1e9 * abs($current)}]
+    expect {abs($per_um - 3.9) < 0.4} "$per_um nA/um at l $length um"
+}
