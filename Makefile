@@ -113,10 +113,11 @@ budgets: $(LAYOUT_SOURCES)
 	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv --open signoff/budgets_open
 
 # PREDICTIONS
-# The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md. It runs
-# outside CI, because the table is compared and never gated.
+# The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md, and for SG13G2
+# on the schematic alone until its layout is drawn. It runs outside CI, because the table is compared and never
+# gated. JOBS sets the ngspice runs at once.
 predictions: tables netlist layout
-	tclsh sizer/predictions.tcl $(SKY130_SIZES) doc/predictions.template.md doc/predictions.md
+	tclsh sizer/predictions.tcl -j $(JOBS) $(SKY130_SIZES) $(SG13G2_SIZES) doc/predictions.template.md doc/predictions.md
 
 # ENERGY SPLIT
 # VDD's energy by path on the schematic and the extracted cell, and the wiring energy by group of nets, beside the

@@ -1,0 +1,9 @@
+First line @COMMIT@
+
+@FIGURES@
+
+@NODES@
+
+@CALIBRATION@
+
+@SG13G2_CALIBRATION@
