@@ -6,17 +6,6 @@ source tests/wiring_helpers.tcl
 set borrower [sizes::read design/sg13g2/attempts/first.sizes.tcl]
 set lender [sizes::read design/sky130/strongarm_boosted.sizes.tcl]
 
-# Wiring in fF of a borrowing kit whose lender's table lies in folder
-proc borrowed_from {folder sizes node} {
-    set saved $wiring::folder
-    set wiring::folder $folder
-    try {
-        return [expr {1e15 * [wiring::capacitance sg13g2 $sizes $node]}]
-    } finally {
-        set wiring::folder $saved
-    }
-}
-
 # SCALE
 # Magic's nominal extraction tables, area in aF/um2 and perimeter in aF/um, at each layer's least width.
 # SKY130: li 36.99 x 0.17 + 2 x 40.70 = 87.688, metal1 25.78 x 0.14 + 2 x 40.57 = 84.749, mean 86.219 aF/um.
@@ -81,7 +70,7 @@ test wiring.borrowed_table_lacking_a_node_fails {
     set kept [concat [lrange $kept 0 end-1] $dropped [list "# end $count rows"]]
     write_file $scratch/no_outn/sky130.tsv [join $kept \n]\n
     expect_error {*wiring table of kit sky130 has no row of node OUTN, which kit sg13g2 borrows*} \
-        {borrowed_from $scratch/no_outn $borrower OUTP}
+        {from_folder $scratch/no_outn $borrower OUTP sg13g2}
 }
 
 test wiring.borrowed_lender_sizes_missing_fails {

@@ -26,12 +26,12 @@ proc edited_table {name from to} {
     return $scratch/$name
 }
 
-# Capacitance in fF from the table in folder
-proc from_folder {folder sizes node} {
+# Capacitance in fF from the table in folder, or from the lending table there for a kit that borrows
+proc from_folder {folder sizes node {kitname sky130}} {
     set saved $wiring::folder
     set wiring::folder $folder
     try {
-        return [expr {1e15 * [wiring::capacitance sky130 $sizes $node]}]
+        return [expr {1e15 * [wiring::capacitance $kitname $sizes $node]}]
     } finally {
         set wiring::folder $saved
     }
