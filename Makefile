@@ -38,9 +38,14 @@ gmid-report: tables
 # make size writes the committed sizes. CI builds them again under build/, and signoff's [[rebuilt]] holds the
 # committed file equal to that one. The engine's ngspice runs are part of the build, within 5 CPU-minutes.
 # The SG13G2 engine borrows the wiring of the committed SKY130 cell, so it reads that file.
+# The rebuild of CI leaves out the Monte Carlo and fault runs of the written design, which feed only the engine's
+# report and took more than half of its time. make size and make study run them.
 SKY130_SIZED := build/sky130/size/strongarm_boosted.sizes.tcl
 SG13G2_SIZED := build/sg13g2/size/strongarm_boosted.sizes.tcl
+ENGINE_FLAGS ?= --no-written-runs
 .PHONY: size sized sized-sky130 sized-sg13g2
+
+size study: ENGINE_FLAGS =
 
 size: sized
 	cp $(SKY130_SIZED) $(SKY130_SIZES)
@@ -50,11 +55,11 @@ sized: sized-sky130 sized-sg13g2
 
 sized-sky130: tables
 	mkdir -p build/sky130/size
-	tclsh sizer/engine.tcl size sky130 $(SKY130_SIZED) build/sky130/size/report.md build/sky130/engine
+	tclsh sizer/engine.tcl size sky130 $(SKY130_SIZED) build/sky130/size/report.md build/sky130/engine $(ENGINE_FLAGS)
 
 sized-sg13g2: tables
 	mkdir -p build/sg13g2/size
-	tclsh sizer/engine.tcl size sg13g2 $(SG13G2_SIZED) build/sg13g2/size/report.md build/sg13g2/engine
+	tclsh sizer/engine.tcl size sg13g2 $(SG13G2_SIZED) build/sg13g2/size/report.md build/sg13g2/engine $(ENGINE_FLAGS)
 
 # NETLISTS
 netlist: $(SKY130_NETLIST) $(SG13G2_NETLIST)

@@ -39,6 +39,9 @@ namespace eval engine {
     variable shifted {boost latch_n}
     # With simulate 0 the engine writes the best design of the models alone, with no ngspice run
     variable simulate 1
+    # With written_runs 0 the written design gets no Monte Carlo and no fault runs. They feed only the report, so
+    # CI's rebuild of the sizes leaves them out to stay within its hour on two cores.
+    variable written_runs 1
     # Stages in place of the kit's search grid, for the tests; empty takes the kit's
     variable stages {}
     # Key of a design that a model can't solve
@@ -285,7 +288,7 @@ proc engine::size {kitname output report folder {limits_path ""}} {
     set faults_folder [file join $folder faults]
     set montecarlo {}
     set faults {}
-    if {$engine::simulate} {
+    if {$engine::simulate && $engine::written_runs} {
         set jobs [list [list montecarlo [join [list [list source $engine::script] [list montecarlo::offsets \
             $sizes tt $samples $seed [file join [file normalize $folder] montecarlo]]] \n]]]
         set corners [expr {[dict exists $checked $chosen] ? {tt ff_hot} : {tt ss_cold ss_hot ff_hot}}]
@@ -343,8 +346,12 @@ proc engine::fault_shifts {chosen checked results} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv end] eq "--no-written-runs"} {
+        set engine::written_runs 0
+        set argv [lrange $argv 0 end-1]
+    }
     if {[llength $argv] != 5 || [lindex $argv 0] ne "size"} {
-        puts stderr "usage: engine.tcl size KIT SIZES REPORT FOLDER"
+        puts stderr "usage: engine.tcl size KIT SIZES REPORT FOLDER ?--no-written-runs?"
         exit 2
     }
     lassign $argv -> kitname output report folder

@@ -74,8 +74,12 @@ proc engine::report {result} {
         lappend lines "| [dict get $entry name] | [dict get $entry pass] | [number [dict get $figures decision_time ss_cold]] | [number [dict get $figures decision_time ss_hot]] | [number [dict get $figures cm_ratio ss_cold]] | [number [dict get $figures energy ff_hot]] | [number [dict get $figures leakage ff_hot]] | [number [dict get $figures sensitivities boost]] | [number [dict get $figures sensitivities latch_n]] | [expr {$label eq [dict get $result chosen] ? "yes" : ""}] |"
     }
     set montecarlo [dict get $result montecarlo]
-    if {![dict size $montecarlo]} {
+    if {![dict size $montecarlo] && ![dict size [dict get $result checked]]} {
         lappend lines "" "No ngspice run: the design is the best of the models alone."
+        return [join $lines \n]
+    }
+    if {![dict size $montecarlo]} {
+        lappend lines "" "No Monte Carlo and no fault runs of the written design in this build (--no-written-runs); make size runs them."
         return [join $lines \n]
     }
     lappend lines "" "Offset of the written design at tt on the schematic, [llength [dict get $montecarlo offsets_mv]] mismatch samples with seed $engine::seed: sigma [number [dict get $montecarlo sigma_mv]] mV, mean [number [dict get $montecarlo mean_mv]] mV."
