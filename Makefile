@@ -139,11 +139,13 @@ energy-split: tables
 	tclsh sizer/energy_note.tcl doc/energy_split.template.md doc/energy_split.md $$measured
 
 # STUDY
-# The offset study from the engine's last run, the attempt records and the drawn cell. It runs outside CI.
+# The offset study of each kit from the engine's last run and the attempt records, with the drawn SKY130 cell.
+# It runs outside CI.
 .PHONY: study
 study: sized layout
-	tclsh sizer/study.tcl write build/sky130/engine/result.tcl 'design/sky130/attempts/*.record' \
-		doc/offset_study.template.md doc/offset_study.md doc/offset_study.svg
+	tclsh sizer/study.tcl write doc/offset_study.template.md doc/offset_study.md \
+		build/sky130/engine/result.tcl 'design/sky130/attempts/*.record' doc/offset_study.svg \
+		build/sg13g2/engine/result.tcl 'design/sg13g2/attempts/*.record' doc/offset_study_sg13g2.svg
 
 # SIGNOFF
 # Both kits run even when the first fails, so that CI prints both verdicts.

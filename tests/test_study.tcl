@@ -3,6 +3,8 @@
 source sizer/study.tcl
 
 set cases tests/cases/study
+# An SG13G2 result with the written sizes, enough for the checks that come before the scan
+set sg13g2_result [dict create kit sg13g2 sizes [sizes::read design/sg13g2/strongarm_boosted.sizes.tcl]]
 
 # RECORDS
 test study.record_reads {
@@ -61,7 +63,7 @@ test study.front_leaves_out_slow_designs {
 # PLOT
 test study.plot_is_svg {
     set panel [dict create figure energy x_label energy x_low 0 x_high 10 x_limit 5 x_ticks {0 10} y_high 10 \
-        y_ticks {0 10} points [list [point a 2 3 1]] front [list [point a 2 3 1]]]
+        y_ticks {0 10} y_limit 6 points [list [point a 2 3 1]] front [list [point a 2 3 1]]]
     set svg [study::svg [list $panel $panel] [list [dict create name first offset 4 energy 6 time 1]]]
     expect {[string match "<!-- Written by make study*" $svg]}
     expect {[regexp {<svg [^>]*width="720"} $svg] && [string match "*</svg>" $svg]}
@@ -70,8 +72,7 @@ test study.plot_is_svg {
 
 test study.too_few_records_fail {
     expect_error {the study needs three attempt records*} {
-        study::write build/sky130/engine/result.tcl $cases/good.record $cases/none.md build/tests/study/out.md \
-            build/tests/study/out.svg build/tests/study [list 0000000]
+        study::section $sg13g2_result $cases/good.record build/tests/study/out.svg build/tests/study
     }
 }
 
@@ -97,7 +98,7 @@ test study.record_writer_missing_row_fails {
 # A point at 3 of 0 to 10 lies 30 % into the panel, not at its edge
 test study.plot_places_points_by_value {
     set panel [dict create figure energy x_label energy x_low 0 x_high 10 x_limit 5 x_ticks {0 10} y_high 10 \
-        y_ticks {0 10} points [list [point a 2 3 1]] front [list [point a 2 3 1]]]
+        y_ticks {0 10} y_limit 6 points [list [point a 2 3 1]] front [list [point a 2 3 1]]]
     set svg [study::svg [list $panel] {}]
     expect {[regexp {<circle cx="([0-9.]+)" cy="([0-9.]+)"} $svg -> x y]} "no point drawn"
     set left 50
@@ -108,7 +109,7 @@ test study.plot_places_points_by_value {
 
 test study.plot_leaves_out_points_past_its_ranges {
     set panel [dict create figure energy x_label energy x_low 0 x_high 10 x_limit 5 x_ticks {0 10} y_high 10 \
-        y_ticks {0 10} points [list [point a 2 3 1] [point b 2 11 1] [point c 12 3 1]] front [list [point a 2 3 1]]]
+        y_ticks {0 10} y_limit 6 points [list [point a 2 3 1] [point b 2 11 1] [point c 12 3 1]] front [list [point a 2 3 1]]]
     set svg [study::svg [list $panel] [list [dict create name far offset 4 energy 20 time 1]]]
     expect {[regexp -all {<circle } $svg] == 1} "one point lies inside"
     expect {![string match "*>far</text>*" $svg]} "the attempt past the range is drawn"

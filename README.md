@@ -11,7 +11,7 @@ Two commands do all of it on a fresh machine, from the project's root.
 | `make` | builds the gm/ID tables, sizes the SKY130 comparator again under `build/`, writes the netlists, draws the layouts and runs `signoff run` on both kits |
 | `make test` | builds the gm/ID tables, runs the unit tests, then the same sizing and sign-off |
 
-`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`). `make size` runs the sizing engine and writes the committed sizes `design/sky130/strongarm_boosted.sizes.tcl`. Sign-off holds that file equal to the one that the build has just written, and prints the engine's report. Four targets run outside CI and write committed files. `make wiring` draws and extracts the variants in `sizer/wiring/sky130/` and fits the wiring table `sizer/wiring/sky130.tsv`, which holds the wiring between each node and each partner net, and `tclsh sizer/wiring.tcl grid sky130` sets the engine's search grid against the table's fitted ranges. `make predictions` sets the engine's models beside ngspice and writes `doc/predictions.md`. `make study` writes the offset study `doc/offset_study.md` and its plot. `make energy-split` splits the energy per comparison by the path that VDD feeds and the wiring energy by group of nets, on the schematic and the extracted cell, beside the energy model, for the committed cell and each reference cell, and writes `doc/energy_split.md`. `SIZES`, `REFERENCES` and `CORNER` choose other sizes files and another corner. `make budgets` draws and extracts the committed cell under `build/budgets/` and holds its wiring against the plan's node budgets, which the kit gives. A budget that `signoff/budgets_open` holds open as `budget:KIT:NODE:PARTNER` may be over, and fails once it is met, until its row goes. These are the plan's budgets, not rows of the specification, so they stay off `signoff/pending`. `make test` runs it. `tclsh sizer/budgets.tcl check SIZES NODES_TSV REFERENCE_SIZES` scales each budget by the wiring table's prediction on SIZES over the one on REFERENCE_SIZES, where that ratio is above 1.
+`make tables` alone builds the gm/ID tables and the fitted mismatch coefficients under `build/gmid/`, and `make gmid-report` prints their characteristic figures (see `doc/gmid.md`). `make size` runs the sizing engine and writes the committed sizes `design/sky130/strongarm_boosted.sizes.tcl`. Sign-off holds that file equal to the one that the build has just written, and prints the engine's report. Four targets run outside CI and write committed files. `make wiring` draws and extracts the variants in `sizer/wiring/sky130/` and fits the wiring table `sizer/wiring/sky130.tsv`, which holds the wiring between each node and each partner net, and `tclsh sizer/wiring.tcl grid sky130` sets the engine's search grid against the table's fitted ranges. `make predictions` sets the engine's models beside ngspice and writes `doc/predictions.md`. `make study` writes the offset study of both kits `doc/offset_study.md` and its plots, SG13G2's from attempts judged on the schematic. `make energy-split` splits the energy per comparison by the path that VDD feeds and the wiring energy by group of nets, on the schematic and the extracted cell, beside the energy model, for the committed cell and each reference cell, and writes `doc/energy_split.md`. `SIZES`, `REFERENCES` and `CORNER` choose other sizes files and another corner. `make budgets` draws and extracts the committed cell under `build/budgets/` and holds its wiring against the plan's node budgets, which the kit gives. A budget that `signoff/budgets_open` holds open as `budget:KIT:NODE:PARTNER` may be over, and fails once it is met, until its row goes. These are the plan's budgets, not rows of the specification, so they stay off `signoff/pending`. `make test` runs it. `tclsh sizer/budgets.tcl check SIZES NODES_TSV REFERENCE_SIZES` scales each budget by the wiring table's prediction on SIZES over the one on REFERENCE_SIZES, where that ratio is above 1.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -31,7 +31,7 @@ The project needs these tools on PATH: `tclsh` 8.6, `ngspice` 45, `magic`, `netg
 | emit/ | the netlist writer |
 | layout/ | the Magic Tcl layout generator |
 | benches/ | ngspice decks of the benches, and the plain ngspice path `benches/run.tcl` |
-| design/sky130/ | the sizes of the SKY130 cells, and under `attempts/` the sizes and records of the offset study's attempts |
+| design/sky130/, design/sg13g2/ | the sizes of each kit's cells, and under `attempts/` the sizes and records of the offset study's attempts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the review table and reports |
 | tests/ | unit tests, `tests/cases` (own inputs), `tests/faults` (planted patches) |
