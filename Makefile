@@ -154,8 +154,13 @@ study: sized layout
 		build/sg13g2/engine/result.tcl 'design/sg13g2/attempts/*.record' doc/offset_study_sg13g2.svg
 
 # SIGNOFF
-# Both kits run even when the first fails, so that CI prints both verdicts.
-signoff: sized netlist layout
+# Both kits run even when the first fails, so that CI prints both verdicts. signoff-run judges the sizes that the
+# last make sized wrote.
+.PHONY: signoff-run
+signoff: sized
+	$(MAKE) --no-print-directory signoff-run
+
+signoff-run: netlist layout
 	mkdir -p build; status=0; \
 	for kit in sky130 sg13g2; do \
 		signoff run signoff/$$kit.toml > build/signoff-$$kit.txt 2>&1 || status=1; \
@@ -167,4 +172,10 @@ signoff: sized netlist layout
 unit: tables
 	tclsh tests/run.tcl
 
-test: unit budgets signoff
+# The unit tests and the sizing run side by side, because on two cores each fills the core that the other's
+# single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets and signoff all write
+# build/extracted/, so budgets and signoff come after.
+test: tables
+	$(MAKE) --no-print-directory -j2 -Otarget unit sized
+	$(MAKE) --no-print-directory budgets
+	$(MAKE) --no-print-directory signoff-run
