@@ -6,7 +6,9 @@ Decision time of the StrongARM comparator at three common modes, after idle and 
 * below where a long idle leaves it, and a high tail is what makes the first edge slow or wrong.
 * One cell is run once for each case, because ngspice found no operating point at gmin 1e-17 for five
 * cells in one circuit at ss_cold, though it found one for each cell alone.
-.option gmin=1e-17 itl1=1000
+* KLU in place of ngspice's default solver cuts the CPU time of a run on the extracted SKY130 cell by 2 to 3 times,
+* with figures within 1 % of the default solver's (doc/benches.md).
+.option gmin=1e-17 itl1=1000 klu
 .param vdd=1.8
 .param vin=1m
 .param vcm=0.5

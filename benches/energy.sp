@@ -4,7 +4,9 @@ Energy per comparison of the StrongARM comparator, drawn from VDD and by the clo
 * Three periods settle the cell, and the fourth is measured. Its window starts 0.1 ns before the edge at 16 ns,
 * because INTEG starts at the first time point after FROM and would lose the start of the edge.
 * The start is the operating point with CLK low, solved at gmin 1e-17 as in the decision bench.
-.option gmin=1e-17 itl1=1000
+* KLU in place of ngspice's default solver cuts the CPU time of a run on the extracted SKY130 cell by 2 to 3 times,
+* with figures within 1 % of the default solver's (doc/benches.md).
+.option gmin=1e-17 itl1=1000 klu
 .param vdd=1.8
 .param vin=1m
 .param period=4n

@@ -5,7 +5,9 @@ Leakage of the StrongARM comparator with the clock stopped low and stopped high
 * operating point can land on the metastable state, so the cell decides 1 mV and holds CLK high for 200 ns.
 * The currents are averaged over the last 20 ns, because a single time point carries the solver's noise.
 * Keep gmin at 1e-17 or less, so that the operating point is where a long idle ends and not the solver's leak.
-.option gmin=1e-17 itl1=1000
+* KLU in place of ngspice's default solver cuts the CPU time of a run on the extracted SKY130 cell by 2 to 3 times,
+* with figures within 1 % of the default solver's (doc/benches.md).
+.option gmin=1e-17 itl1=1000 klu
 .param vdd=1.8
 .param vin=1m
 .param edge=50p

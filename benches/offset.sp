@@ -1,13 +1,16 @@
 Input offset of the StrongARM comparator, by a search on the first edge after idle
 
 * SETTINGS
-* Idle is the DC operating point with CLK low, solved at gmin 1e-17 as in the decision bench. Each step
-* starts again from that point, so every trial is a first edge after idle.
-.option gmin=1e-17 itl1=1000
+* Idle is the DC operating point with CLK low, solved at gmin 1e-17 as in the decision bench. Each trial solves
+* it again at its own inputs, so every trial is a first edge after idle. That point costs about a twentieth of a
+* trial, so nothing is carried from one trial to the next.
+* KLU in place of ngspice's default solver cuts the CPU time of a run on the extracted SKY130 cell by 2 to 3 times,
+* with figures within 1 % of the default solver's (doc/benches.md).
+.option gmin=1e-17 itl1=1000 klu
 .param vdd=1.8
 .param vin=0
 .param edge=50p
-.param first_edge=1n
+.param first_edge=0.1n
 
 * SOURCES
 VDD vdd 0 {vdd}
@@ -30,8 +33,12 @@ set num_threads=1
 optran 1 100 1 100n 10u 0
 
 * SEARCH
-* A trial decides high when OUTP is above OUTN 1.9 ns after the edge. The bounds are tried first, and a
-* cell that does not flip between them prints no value. Fourteen halvings of 300 mV leave 18 uV.
+* A trial decides high when OUTP is above OUTN 1.4 ns after the edge at 0.1 ns, about three times the slowest decision
+* of the committed cells at 1 mV. The bounds are tried first, and a cell that does not flip between them prints no
+* value. Ten halvings of 300 mV leave 0.29 mV, finer than the 0.5 mV that a twelfth of the limit asks.
+* Each trial parses the circuit again by alterparam and reset. With alter on the input sources in its place and
+* KLU, the later trials needed gmin stepping for their operating points and their transients stopped on a time
+* step too small.
 * State lives in shell variables, because each tran starts a plot of its own that destroy removes.
 set low = -150
 set high = 150
@@ -41,9 +48,9 @@ foreach bound -150 150
   set value = "$&volts"
   alterparam vin = $value
   reset
-  tran 1p 2.95n 0 10p
-  meas tran outp_end FIND v(outp) AT=2.9n
-  meas tran outn_end FIND v(outn) AT=2.9n
+  tran 1p 1.55n 0 10p
+  meas tran outp_end FIND v(outp) AT=1.5n
+  meas tran outn_end FIND v(outn) AT=1.5n
   let wrong = (outp_end gt outn_end) eq ($bound lt 0)
   if wrong
     echo "offset: the cell gives the wrong decision at $bound mV"
@@ -52,16 +59,16 @@ foreach bound -150 150
   destroy all
 end
 let step = 0
-while step lt 14 and $flipped
+while step lt 10 and $flipped
   let middle = ($low + $high) / 2
   let volts = middle * 1e-3
   set trial = "$&middle"
   set value = "$&volts"
   alterparam vin = $value
   reset
-  tran 1p 2.95n 0 10p
-  meas tran outp_end FIND v(outp) AT=2.9n
-  meas tran outn_end FIND v(outn) AT=2.9n
+  tran 1p 1.55n 0 10p
+  meas tran outp_end FIND v(outp) AT=1.5n
+  meas tran outn_end FIND v(outn) AT=1.5n
   if outp_end gt outn_end
     set high = "$trial"
   else

@@ -8,8 +8,9 @@ namespace eval montecarlo {
     # Copies in one ngspice run. SKY130 draws the mismatch of each device instance on its own, so each copy
     # is one sample. With 20 copies of the committed cell at ss_cold ngspice found no DC point in 12 of 16
     # trials and fell back on its transient ramp, which is not idle, while 10 copies solved every trial at tt
-    # and ss_cold. At tt 40 samples cost 77 CPU-s in runs of 10, 75 s in runs of 20 and 89 s in one run, as a
-    # trial of 40 copies takes 5.7 s of analysis against 0.95 s for 10 copies (ngspice rusage).
+    # and ss_cold. With the search to 18 uV, at tt 40 samples cost 77 CPU-s in runs of 10, 75 s in runs of 20 and
+    # 89 s in one run, as a trial of 40 copies took 5.7 s of analysis against 0.95 s for 10 copies (ngspice
+    # rusage). The search to 0.5 mV with KLU takes 39 CPU-s for 40 samples in runs of 10, at tt and at ss_cold.
     variable copies_per_run 10
     # Run r (from 1) of seed S takes the ngspice seed 1000 S + r, so no run repeats another seed's draw
     variable seeds_per_seed 1000
@@ -29,7 +30,7 @@ proc montecarlo::deck {count} {
     set lines [list "Input offset of $count copies of the StrongARM comparator, searched in lockstep on the first edge after idle"]
 
     # SETTINGS
-    lappend lines "" ".option gmin=1e-17 itl1=1000" ".param vdd=1.8" ".param edge=50p" ".param first_edge=1n"
+    lappend lines "" ".option gmin=1e-17 itl1=1000 klu" ".param vdd=1.8" ".param edge=50p" ".param first_edge=0.1n"
     foreach copy $copies {
         lappend lines ".param vin$copy=0"
     }
@@ -55,11 +56,11 @@ proc montecarlo::deck {count} {
     foreach copy $copies {
         lappend lines "  alterparam vin$copy = \$value"
     }
-    lappend lines "  reset" "  tran 1p 2.95n 0 10p"
+    lappend lines "  reset" "  tran 1p 1.55n 0 10p"
     foreach copy $copies {
         lappend lines \
-            "  meas tran outp_end$copy FIND v(outp$copy) AT=2.9n" \
-            "  meas tran outn_end$copy FIND v(outn$copy) AT=2.9n" \
+            "  meas tran outp_end$copy FIND v(outp$copy) AT=1.5n" \
+            "  meas tran outn_end$copy FIND v(outn$copy) AT=1.5n" \
             "  let wrong = (outp_end$copy gt outn_end$copy) eq (\$bound lt 0)" \
             "  if wrong" \
             "    echo \"offset: copy $copy gives the wrong decision at \$bound mV\"" \
@@ -68,7 +69,7 @@ proc montecarlo::deck {count} {
     }
     lappend lines "  destroy all" "end"
     # Halvings; a copy that decided wrong at a bound goes on searching but prints no value
-    lappend lines "let step = 0" "while step lt 14"
+    lappend lines "let step = 0" "while step lt 10"
     foreach copy $copies {
         lappend lines \
             "  let middle = (\$low$copy + \$high$copy) / 2" \
@@ -77,11 +78,11 @@ proc montecarlo::deck {count} {
             "  set value = \"\$&volts\"" \
             "  alterparam vin$copy = \$value"
     }
-    lappend lines "  reset" "  tran 1p 2.95n 0 10p"
+    lappend lines "  reset" "  tran 1p 1.55n 0 10p"
     foreach copy $copies {
         lappend lines \
-            "  meas tran outp_end$copy FIND v(outp$copy) AT=2.9n" \
-            "  meas tran outn_end$copy FIND v(outn$copy) AT=2.9n" \
+            "  meas tran outp_end$copy FIND v(outp$copy) AT=1.5n" \
+            "  meas tran outn_end$copy FIND v(outn$copy) AT=1.5n" \
             "  if outp_end$copy gt outn_end$copy" \
             "    set high$copy = \"\$trial$copy\"" \
             "  else" \

@@ -102,8 +102,13 @@ test montecarlo.deck_settings_of_bench {
         expect {[regexp -line $pattern $bench line]} "benches/offset.sp has no line $pattern"
         expect {[lsearch -exact [split $deck \n] $line] >= 0} "the deck lacks '$line'"
     }
-    foreach line {{  tran 1p 2.95n 0 10p} {  reset} {  destroy all} {while step lt 14} {foreach bound -150 150}
-            {  meas tran outp_end3 FIND v(outp3) AT=2.9n} {  alterparam vin3 = $value}
+    expect {[regexp -line {^  tran .*$} $bench tran]} "benches/offset.sp has no tran line"
+    expect {[regexp -line {^while step lt (\d+) } $bench -> halvings]} "benches/offset.sp has no halving loop"
+    expect {[regexp -line {^  meas tran outp_end FIND v\(outp\) (AT=\S+)$} $bench -> at]} "benches/offset.sp reads no OUTP"
+    expect {[regexp -all -line "^[string map {. \\.} $tran]\$" $deck] == 2} "the deck lacks '$tran' twice"
+    expect {[lsearch -exact [split $deck \n] "while step lt $halvings"] >= 0} "the deck lacks $halvings halvings"
+    expect {[lsearch -exact [split $deck \n] "  meas tran outp_end3 FIND v(outp3) $at"] >= 0} "the deck reads OUTP elsewhere"
+    foreach line {{  reset} {  destroy all} {foreach bound -150 150} {  alterparam vin3 = $value}
             {XDUT3 clk inp3 inn3 outp3 outn3 vdd vss strongarm_boosted} {CLOADN3 outn3 0 20f}
             {VINP3 inp3 0 {0.5*vdd+vin3/2}} {  echo "offset_mv_3 = $&offset_mv"}} {
         expect {[lsearch -exact [split $deck \n] $line] >= 0} "the deck lacks '$line'"
@@ -117,7 +122,7 @@ test montecarlo.deck_garbled_count_fails {
 }
 
 # SIGN AND BOUND OF THE DECK
-# 20 mV in series with INP is an offset of +20 mV in every copy; the search leaves 18 uV
+# 20 mV in series with INP is an offset of +20 mV in every copy; the search leaves 0.29 mV
 test montecarlo.deck_shift_on_inp_positive {
     set figures [outcome fixed shift_inp_20mv]
     foreach copy {1 2} {

@@ -49,9 +49,10 @@ start garbled_deck [string map [list DECK $deck GOOD $good] {
 }]
 
 # SIGN AND SIZE
-# The search leaves 18 uV, and a source in series with one input is the offset itself.
+# The search leaves 0.29 mV, so a cell without offset prints at most half of it, and a source in series with one
+# input is the offset itself.
 test offset.symmetric_cell_near_zero {
-    near [finish real_cell] offset_mv 0 0.05
+    near [finish real_cell] offset_mv 0 0.15
 }
 
 test offset.shift_on_inp_positive {
