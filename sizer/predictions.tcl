@@ -17,7 +17,7 @@ namespace eval predictions {
         cm_ratio    tt      cm_ratio
         cm_ratio    ss_cold cm_ratio
         offset_mv   tt      offset_sigma
-        offset_mv   ss_cold offset_sigma_ss_cold
+        offset_mv   ss_cold offset_sigma
         energy_fj   ff_hot  energy
         noise_mv    tt      noise
     }

@@ -101,8 +101,8 @@ proc study::values {path} {
 }
 
 # A record from the values.csv of a signoff run. Every figure must come from the same netlist. The stretch row of
-# offset at ss_cold may have no value, as when signoff got no figure from some of its samples; the record then
-# says so.
+# offset at ss_cold may have no value, as when signoff got no figure from some of its samples, or since the row
+# moved to make mc-full; the record then says so.
 proc study::write_record {output sizes values_path commit command about} {
     set values [values $values_path]
     set figures {}

@@ -72,21 +72,19 @@ test predictions.sizes_of_one_kit_fails {
     }
 }
 
-# The SG13G2 configuration holds the stretch row of the ss_cold offset as SKY130's does
-proc spec_block {path name} {
-    set text [read_file $path]
-    set start [string first "name = \"$name\"" $text]
-    if {$start < 0} {
-        error "$path has no row $name"
+# The offset at ss_cold left both configurations for make mc-full, and signoff sim at ss_cold prints it under the
+# locked row's name
+test predictions.offset_ss_cold_off_the_configurations {
+    foreach kit {sky130 sg13g2} {
+        expect {![string match *offset_sigma_ss_cold* [read_file signoff/$kit.toml]]} "signoff/$kit.toml holds the row"
     }
-    set end [string first "\n\n" $text $start]
-    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-}
-
-test predictions.sg13g2_own_row_as_sky130 {
-    set sky130 [spec_block signoff/sky130.toml offset_sigma_ss_cold]
-    expect {[spec_block signoff/sg13g2.toml offset_sigma_ss_cold] eq $sky130} "the rows differ"
-    expect {[string match {*corners = \["ss_cold"\]*samples = 40*} $sky130]} "row $sky130"
+    set names {}
+    foreach {figure corner row} $predictions::rows {
+        if {$figure eq "offset_mv"} {
+            dict set names $corner $row
+        }
+    }
+    expect {$names eq {tt offset_sigma ss_cold offset_sigma}} "offset rows $names"
 }
 
 # TEMPLATE
