@@ -153,6 +153,24 @@ study: sized layout
 		build/sky130/engine/result.tcl 'design/sky130/attempts/*.record' doc/offset_study.svg \
 		build/sg13g2/engine/result.tcl 'design/sg13g2/attempts/*.record' doc/offset_study_sg13g2.svg
 
+# MONTE CARLO
+# 500 offset samples of each kit at tt and ss_cold for doc/monte_carlo.md, outside CI. Each signoff sim runs JOBS
+# samples at once, one folder and one ngspice thread to a sample. SKY130's runs extract the drawn cell to
+# build/extracted/, so it must not run beside make budgets, make wiring or make energy-split.
+.PHONY: mc-full mc-fresh
+MC_FULL_CORNERS := tt ss_cold
+
+mc-full: netlist layout
+	rm -rf build/mc_full
+	for kit in sky130 sg13g2; do for corner in $(MC_FULL_CORNERS); do \
+		tclsh sizer/mc_full.tcl run $$kit $$corner build/mc_full/$$kit/$$corner -j $(JOBS) || exit 1; \
+	done; done
+	tclsh sizer/mc_full_note.tcl write doc/monte_carlo.template.md doc/monte_carlo.md build/mc_full
+
+# The note's digests against the tree, for each kit whose row unbuilt:mc_full:KIT is off signoff/pending
+mc-fresh:
+	tclsh sizer/mc_full.tcl fresh doc/monte_carlo.md signoff/pending
+
 # SIGNOFF
 # Both kits run even when the first fails, so that CI prints both verdicts. signoff-run judges the sizes that the
 # last make sized wrote.
@@ -179,3 +197,4 @@ test: tables
 	$(MAKE) --no-print-directory -j2 -Otarget unit sized
 	$(MAKE) --no-print-directory budgets
 	$(MAKE) --no-print-directory signoff-run
+	$(MAKE) --no-print-directory mc-fresh
