@@ -17,12 +17,7 @@ namespace eval mc_full {
 # "extracted" where the kit's signoff configuration names a layout, "schematic" where its layout is ""
 proc mc_full::netlist {kit root} {
     set path [file join $root signoff $kit.toml]
-    if {![file readable $path]} {
-        error "$path: not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path]
     set found [regexp -all -inline -line {^layout\s*=\s*"([^"]*)"\s*$} $text]
     if {[llength $found] != 2} {
         error "$path: expected one line 'layout = \"...\"', found [expr {[llength $found] / 2}]"
@@ -112,12 +107,7 @@ proc mc_full::read_run {folder corner count} {
 }
 
 proc mc_full::deck_seed {path} {
-    if {![file readable $path]} {
-        error "$path: not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path]
     set found [regexp -all -inline -line {^\.option\s+seed\s*=\s*(\d+)\s*$} $text]
     if {[llength $found] != 2} {
         error "$path: expected one line '.option seed=SEED', found [expr {[llength $found] / 2}]"
@@ -127,12 +117,7 @@ proc mc_full::deck_seed {path} {
 
 # Value in mV and reason of one sample's log: {value ""} or {none reason}
 proc mc_full::read_log {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no log"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path "log "]
     set lines [regexp -all -inline -line {^offset_mv\s*=.*$} $text]
     if {[llength $lines] > 1} {
         error "$path: offset_mv printed [llength $lines] times"
@@ -180,12 +165,7 @@ proc mc_full::write_samples {path samples} {
 # Samples of a samples.tsv; a value of none counts as a sample without a value, and needs its reason
 proc mc_full::read_samples {path} {
     variable tsv_header
-    if {![file readable $path]} {
-        error "$path: not found"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [text $path] \n] \n]
     if {[lindex $lines 0] ne $tsv_header} {
         error "$path: unknown header '[lindex $lines 0]'"
     }

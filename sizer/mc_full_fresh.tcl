@@ -35,6 +35,17 @@ proc mc_full::sources {kit root} {
     return $files
 }
 
+# Text of a file, or an error that names it; where says what the file is, and advice what to do
+proc mc_full::text {path {where ""} {advice ""}} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$where$path: not found[expr {$advice eq "" ? "" : "; $advice"}]"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc mc_full::digest {path} {
     if {[catch {package require sha256}]} {
         error "Tcl package sha256 (tcllib) is not installed, so no digest can be taken"
@@ -58,12 +69,7 @@ proc mc_full::digests {kit root} {
 # Kits whose row unbuilt:mc_full:KIT stands in the pending list
 proc mc_full::listed {pending} {
     variable kits
-    if {![file readable $pending]} {
-        error "pending list $pending: not found"
-    }
-    set channel [open $pending]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [text $pending "pending list "] \n]
     set result {}
     foreach line $lines {
         if {![string match "unbuilt:mc_full:*" $line]} continue
@@ -80,12 +86,7 @@ proc mc_full::listed {pending} {
 proc mc_full::recorded {note} {
     variable headings
     variable first_line
-    if {![file readable $note]} {
-        error "$note: not found"
-    }
-    set channel [open $note]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [text $note] \n]
     if {![string match "$first_line*" [lindex $lines 0]]} {
         error "$note: the first line is not the generator's, so the note is not one that make mc-full wrote"
     }

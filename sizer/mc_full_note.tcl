@@ -94,12 +94,7 @@ proc mc_full::escape {text} {
 
 # RUN FOLDERS
 proc mc_full::read_record {path kit corner} {
-    if {![file readable $path]} {
-        error "$path: not found; run make mc-full"
-    }
-    set channel [open $path]
-    set record [string trim [read $channel]]
-    close $channel
+    set record [string trim [text $path "" "run make mc-full"]]
     if {[catch {dict size $record}]} {
         error "$path: not a record of a run"
     }

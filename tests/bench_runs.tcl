@@ -77,6 +77,17 @@ proc start_cell {name cell {vdd ""}} {
     }]
 }
 
+# A run of the offset bench that prints no offset, with the deck's line for the bound of -150 mV
+proc expect_no_offset {name} {
+    set figures [finish $name]
+    if {[dict exists $figures offset_mv]} {
+        error "offset_mv is printed: $figures"
+    }
+    if {![regexp -line {^offset: the cell gives the wrong decision at -150 mV} [run_log $name]]} {
+        error "no line for the bound"
+    }
+}
+
 # Runs missing_dut and garbled_deck must fail
 proc broken_run_cases {} {
     global group

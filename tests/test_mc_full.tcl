@@ -70,7 +70,7 @@ test mc_full.log_with_neither_line_fails {
 }
 
 test mc_full.missing_log_fails {
-    expect_error {*no_such.log: no log} {mc_full::read_log $cases/no_such.log}
+    expect_error {log *no_such.log: not found} {mc_full::read_log $cases/no_such.log}
 }
 
 test mc_full.log_with_two_values_fails {

@@ -69,10 +69,7 @@ test offset.shift_inside_bound {
 
 # BOUNDS
 test offset.shift_just_past_bound_gives_no_value {
-    set figures [finish shift_inp_160mv]
-    expect {![dict exists $figures offset_mv]} "offset_mv is printed: $figures"
-    expect {[regexp -line {^offset: the cell gives the wrong decision at -150 mV} [run_log shift_inp_160mv]]} \
-        "no line for the bound"
+    expect_no_offset shift_inp_160mv
 }
 
 test offset.shift_past_bound_gives_no_value {

@@ -86,10 +86,7 @@ test offset_search.flip_just_inside_bound {
 }
 
 test offset_search.flip_just_past_bound_gives_no_value {
-    set figures [finish shift_inp_150_5mv]
-    expect {![dict exists $figures offset_mv]} "offset_mv is printed: $figures"
-    expect {[regexp -line {^offset: the cell gives the wrong decision at -150 mV} [run_log shift_inp_150_5mv]]} \
-        "no line for the bound"
+    expect_no_offset shift_inp_150_5mv
 }
 
 test offset_search.sample_past_bound_gives_no_value {
