@@ -138,8 +138,10 @@ test mc_full.netlist_of_each_kit {
     expect {[mc_full::netlist sky130 .] eq "extracted" && [mc_full::netlist sg13g2 .] eq "schematic"}
 }
 
-# Three samples of the SG13G2 schematic through signoff sim, about 3 s on two cores
+# Three samples of the SG13G2 schematic through signoff sim, about 3 s on two cores. CI runs the unit tests before
+# make netlist, so the schematic that signoff reads is written here as the Makefile writes it.
 set real $scratch/real
+exec tclsh emit/netlist.tcl design/sg13g2/strongarm_boosted.sizes.tcl boosted build/sg13g2/strongarm_boosted.spice
 test mc_full.real_run_of_three_samples {
     set read [mc_full::run sg13g2 tt $real 2 3]
     expect {[lmap entry $read {lindex $entry 1}] eq {12210001 12210002 12210003}} "$read"
