@@ -36,7 +36,7 @@ One gate-shift run per pair and point, −10 mV in series with the gates of the 
 
 ## SG13G2
 
-The engine sized the SG13G2 cell, and no layout of it is drawn yet. The model on the schematic leaves the wiring out, beside `signoff sim signoff/sg13g2.toml BENCH --corner CORNER --schematic`, with 40 samples and seed 1221 for the offset. The ss_cold offset is the configuration's own stretch row `offset_sigma_ss_cold`, as on SKY130.
+The engine sized the SG13G2 cell, and no layout of it is drawn yet. The model on the schematic leaves the wiring out, beside `signoff sim signoff/sg13g2.toml BENCH --corner CORNER --schematic`, with 40 samples and seed 1221 for the offset. The ss_cold offset is the locked row `offset_sigma` as `signoff sim` prints it at ss_cold, as on SKY130, since the project's own stretch row of the offset at ss_cold moved to `make mc-full`.
 
 The model with wiring does not use an SG13G2 wiring table, because there is none. Its wiring is SKY130's wiring table evaluated on the committed SKY130 cell, by partner net, and scaled by 0.9163, the ratio of the kits' metal capacitance per length. No extracted figure exists, so that column has no ngspice figure and no gap. The noise bench is not built yet, so the noise estimate has no ngspice figure either.
 
