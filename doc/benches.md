@@ -83,6 +83,8 @@ We timed each stage of `make test` one after another in a clean clone with an em
 
 Within the SKY130 sign-off, signoff printed 38 s of wall time for spec and 54 s for faults, and within the SG13G2 one 14 s and 11 s. `signoff run signoff/sky130.toml --only spec` alone took 3.7 CPU-minutes, so the SKY130 faults and the other checks take about 4.3. The same for SG13G2 gives 1.5 CPU-minutes of spec and 0.5 of the rest. Run alone, `--only faults` repeats the spec runs that a whole run shares, so we do not price faults that way.
 
+The whole of `.ci/run` on a clean clone of a04adb5 with an empty HOME took 6 min 12 s and 25.1 CPU-minutes on 8 cores, and 13 min 36 s and 25.8 CPU-minutes pinned to two cores by `taskset -c 0,1`, each with nothing else running (`/usr/bin/time bash .ci/run`). On 7dc7c1f it took 110 to 134 CPU-minutes, and 58 to 64 minutes pinned to two cores.
+
 ## Not built yet
 
 - **noise**: trnoise sources on the input, boost and latch devices, from `.noise` at the static points of the plan. The bench must also carry the noise that the reset PMOS leave on the latch nodes and the input-pair drains when CLK rises. With 30 fF per latch node at 85 °C that is sqrt(2kT/C) = 0.57 mV rms differential, 0.82 mV at the input for an integration gain of 0.7. So each reset PMOS gets a noise source set by its on-conductance and active only while it conducts, and the bench checks the noise left on those nodes after reset against kT/C. The pending rows `sky130:spec:noise` and `sg13g2:spec:noise` name this part of the bench.
