@@ -115,11 +115,8 @@ proc mc_full::signoff_sigma {path corner netlist} {
     if {![dict exists $values "offset_sigma $corner"]} {
         return ""
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set expected [dict get {extracted layout schematic schematic} $netlist]
-    foreach line [regexp -all -inline -line {^offset_sigma,.*$} $text] {
+    foreach line [regexp -all -inline -line {^offset_sigma,.*$} [text $path]] {
         if {[lindex [split $line ,] end] ne $expected} {
             error "$path: offset_sigma on the [lindex [split $line ,] end] netlist, not on the $expected"
         }
