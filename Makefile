@@ -9,6 +9,11 @@ SG13G2_NETLIST := build/sg13g2/strongarm_boosted.spice
 .PHONY: all tables gmid-report netlist layout signoff test unit predictions
 .DELETE_ON_ERROR:
 
+# KLayout's Python: the environment's PYTHON_EXE where it is set, else the first python3 on PATH. .ci/run checks that
+# it imports klayout.
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
 all: tables signoff
 
 # GM/ID TABLES
@@ -83,6 +88,19 @@ $(SKY130_GDS): $(SKY130_SIZES) $(LAYOUT_SOURCES)
 		|| { tail -20 build/sky130/layout.log; exit 1; }
 	test -s $@
 
+# LAYOUT CHECK
+# The check reads the GDS and the committed crossing windows, never the generator's own records. The generator writes
+# the windows beside the GDS, make windows copies them to the committed file, and signoff's [[rebuilt]] holds the two
+# equal.
+SKY130_WINDOWS := design/sky130/strongarm_boosted.windows
+.PHONY: layout-check windows
+
+layout-check: $(SKY130_GDS)
+	$(PYTHON_EXE) layout/check_layout.py --kit sky130 $(SKY130_GDS) $(SKY130_WINDOWS)
+
+windows: $(SKY130_GDS)
+	cp build/sky130/strongarm_boosted.windows $(SKY130_WINDOWS)
+
 # WIRING
 # Run outside CI; sizer/wiring/sky130.tsv is committed. The variants go one at a time, because signoff extract
 # writes every cell to build/extracted/. The first cell, sized by hand, is a variant too, and the engine's own
@@ -116,6 +134,20 @@ budgets: $(LAYOUT_SOURCES)
 		|| { tail -20 $(BUDGETS_FOLDER)/layout.log; exit 1; }
 	tclsh sizer/wiring.tcl measure $(SKY130_SIZES) $(BUDGETS_FOLDER) > /dev/null
 	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv --open signoff/budgets_open
+
+# SYSTEMATIC OFFSET
+# The offset bench without mismatch on the cell that make budgets extracts and on its mirror image, extracted the same
+# way, at tt, ss_cold and ff_hot. signoff's rc extraction of the mirror image gives other resistor networks, so the
+# gate holds the mean of the two orientations (sizer/systematic.tcl, section MIRROR IMAGE).
+.PHONY: systematic
+MIRRORED_FOLDER := build/budgets/mirrored
+
+systematic: budgets
+	rm -rf $(MIRRORED_FOLDER)
+	mkdir -p $(MIRRORED_FOLDER)
+	$(PYTHON_EXE) layout/mirror_gds.py $(BUDGETS_FOLDER)/strongarm_boosted.gds $(MIRRORED_FOLDER)/strongarm_boosted.gds
+	tclsh sizer/wiring.tcl measure $(SKY130_SIZES) $(MIRRORED_FOLDER) > /dev/null
+	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice $(MIRRORED_FOLDER)/extracted.spice build/systematic
 
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md, and for SG13G2
@@ -191,10 +223,11 @@ unit: tables
 	tclsh tests/run.tcl
 
 # The unit tests and the sizing run side by side, because on two cores each fills the core that the other's
-# single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets and signoff all write
-# build/extracted/, so budgets and signoff come after.
+# single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets, the systematic offset and
+# signoff all write build/extracted/, so budgets and signoff come after. make systematic runs make budgets first.
 test: tables
 	$(MAKE) --no-print-directory -j2 -Otarget unit sized
-	$(MAKE) --no-print-directory budgets
+	$(MAKE) --no-print-directory systematic
+	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff-run
 	$(MAKE) --no-print-directory mc-fresh

@@ -298,58 +298,5 @@ review's numbers.
        of the offset model.
      - partly. The engine does not calibrate at ss_cold.
 
-Review of the offset and budget plan, project record
-====================================================
-
-The findings P2 and P5 of "Design review of the plan", section "Review of
-the offset and budget plan", with what we do about each. The failing cases
-give the review's numbers.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 7 30 30 20 13
-
-   * - ID
-     - Severity
-     - Failing case
-     - Fix, or the reason for none
-     - Test or run that covers it
-     - Exists yet
-   * - P2
-     - high
-     - The budget table did not add up. Noise at 600 cycles and four
-       corners is about 74 CPU-minutes on both extracted cells against 15
-       planned, a 0.5 mV offset search needs ten halvings and so falls only
-       to 3/8 of 43 CPU-minutes, and the CI goal of 70 CPU-minutes could
-       not be reached by the cuts named.
-     - The offset search ends at 0.29 mV after ten halvings, simulates
-       1.55 ns in place of 2.95 ns, and every bench factors with KLU, so a
-       sample of the extracted SKY130 cell takes 3.8 CPU-s against 18.6.
-       The stretch rows of offset at ss_cold moved to ``make mc-full``.
-       The CI goal is 80 CPU-minutes and 45 minutes on two cores, and
-       every bench and stage is priced in our note "Benches of the
-       comparator" (Cost) on a machine with nothing else running.
-     - tests/test_offset_search.tcl: the new search against the old deck
-       on five samples. The cost table of our note "Benches of the
-       comparator". ``.ci/run`` timed on all cores and pinned to two in
-       the closing note of each change.
-     - yes. The noise bench is not built, and it prices itself per cycle
-       in the same note before it enters CI.
-   * - P5
-     - medium
-     - The locked list let the project add only 'tool:' rows, so a fault
-       caught with a small margin that a redraw erodes would fail CI with
-       no honest way to list it, and one such miss was listed as 'tool:'.
-       The 500-sample Monte Carlo would be run on a cell that the next
-       issues change, and its rows would leave the list for good.
-     - The locked list holds ``sky130:faults:*`` for misses with their
-       figures, and the entry boost_gate_open_decision_time is listed as
-       'misses:'. Our note "Offset Monte Carlo of 500 samples" records the
-       digests of the sizes file, the offset bench and the layout
-       generator's sources (the netlist writer's on SG13G2), and
-       ``make test`` fails when a file differs while
-       ``unbuilt:mc_full:KIT`` is off the pending list.
-     - tests/test_mc_full.tcl: a sizes file and a generator source changed
-       by one character fail with the row off the list and pass with it
-       listed. ``signoff run`` reads the pending list on every run.
-     - yes
+The record of the review of the offset and budget plan, findings P1 to P5,
+stands in our note "Review of the offset and budget plan, project record".

@@ -118,12 +118,13 @@ foreach units {6 12} {
         }
     }
 }
-# The tail keeps at least two units of eight fingers. The engine has no model of wiring resistance, and the drawn
-# tail of two units of six fingers put enough resistance in the tail node that the extracted cell took 760 ps at
-# ss_cold and raised the wrong output at 0.45 VDD and -100 mV at tt, where its schematic with the wiring table's
-# capacitors took 594 ps and decided right. Shorting the tail node's extracted resistors alone gave 527 ps at tt.
+# Two units of six fingers are back in the grid on the mirror-symmetric floorplan. On the compact latch block they
+# put enough resistance in the tail node that the extracted cell took 760 ps at ss_cold and raised the wrong output
+# at 0.45 VDD and -100 mV at tt. On the symmetric floorplan the written sizes with such a tail took 598 ps at ss_cold
+# and 295 fJ at ff_hot on the extracted cell, against 598 ps and 305 fJ with two units of eight; the symmetric cell
+# has no systematic offset to speed its regeneration at the energy bench's 1 mV.
 set tail {}
-foreach {units fingers} {2 8 4 6} {
+foreach {units fingers} {2 6 2 8 4 6} {
     lappend tail [list tail [list units $units fingers $fingers w 2.0]]
 }
 set latch_p {}

@@ -43,8 +43,8 @@ proc layout::route {name below above y_bottom} {
         set left [lindex $twist 0]
         lappend twist_keys ${left}_L ${left}_R [mirror_net $left]_L [mirror_net $left]_R
     }
-    # Via1 pads of a twisted pair keep the metal2 spacing to the partner's jog at the axis
-    set offset [expr {[track_half] + [rule m2_space] + [rule via1] / 2.0 + [rule via1_end]}]
+    # Stubs of a twisted pair keep the metal2 spacing from their mirror images on the same track
+    set offset [grid_up [expr {[track_end] + [rule m2_space] / 2.0}]]
     set both {}
     foreach unit $units {
         if {[dict get $unit class] == 1} { lappend both [dict get $unit name] }
@@ -217,19 +217,44 @@ proc layout::draw_channel {plan} {
         }
         if {$centre} { via1 0.0 $track_y }
     }
-    set spans {}
-    set twisted {}
+    # Roles in each twist
+    # The lower net has its left half on the lowest track and the upper net on the top track.
+    set inner [twist_inner]
+    set offset [twist_offset]
+    set ends {}
+    set crossings {}
     foreach twist [dict get $plan twists] {
-        lappend twisted [lindex $twist 0] [mirror_net [lindex $twist 0]]
+        set net [lindex $twist 0]
+        set twin [mirror_net $net]
+        set levels {}
+        foreach one [list $net $twin] {
+            set left [dict get $plan assignment ${one}_L]
+            set right [dict get $plan assignment ${one}_R]
+            if {abs($left - $right) != 3} {
+                error "twist of $net in [dict get $plan name]: ${one}_L and ${one}_R are not three tracks apart"
+            }
+            lappend levels $left
+        }
+        lassign [expr {[lindex $levels 0] < [lindex $levels 1] ? [list $net $twin] : [list $twin $net]}] lower upper
+        dict set ends ${lower}_L [expr {-$offset}]
+        dict set ends ${lower}_R $inner
+        dict set ends ${upper}_L [expr {-$inner}]
+        dict set ends ${upper}_R $offset
+        lappend crossings [list $net $lower $upper [tcl::mathfunc::min {*}$levels]]
     }
-    set inner [expr {[twist_offset] - [track_end]}]
+    set spans {}
     foreach wire [dict get $plan wires] {
         set key [dict get $wire key]
         set y [lindex [dict get $plan levels] [dict get $plan assignment $key]]
         lassign [wire_span $wire [dict get $plan places]] x1 x2
-        # Track ends of a twisted pair stop at the via2 pad, clear of the partner's jog
-        if {[dict get $wire net] in $twisted} {
-            if {[string match *_L $key]} { set x2 [expr {min($x2, -$inner)}] } else { set x1 [expr {max($x1, $inner)}] }
+        # Track ends of a twisted pair at its via2, or further in where a stub lies inside the crossing
+        if {[dict exists $ends $key]} {
+            set at [dict get $ends $key]
+            if {[string match *_L $key]} {
+                set x2 [expr {max($x2, $at + [track_end])}]
+            } else {
+                set x1 [expr {min($x1, $at - [track_end])}]
+            }
         }
         rectangle m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {[dict exists $columns $key]} {
@@ -242,23 +267,30 @@ proc layout::draw_channel {plan} {
         }
         dict set spans $key [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
     }
-    # Twists
-    # One net crosses on a metal3 jog and its partner on the mirror image of that jog in metal2.
-    set offset [twist_offset]
+    # TWISTS
     set column [column_half]
-    foreach twist [dict get $plan twists] {
-        set under [mirror_net [lindex $twist 1]]
-        set over [lindex $twist 1]
-        set y1 [lindex [dict get $plan levels] [dict get $plan assignment ${over}_L]]
-        set y2 [lindex [dict get $plan levels] [dict get $plan assignment ${over}_R]]
+    set levels [dict get $plan levels]
+    foreach crossing $crossings {
+        lassign $crossing net lower upper track
+        # The lower net crosses on the third track and the upper net on the second
+        lassign [lrange $levels $track [expr {$track + 3}]] y1 upper_y lower_y y2
+        # Lower net: up from its left track at -offset, across, up to its right track at +inner
         via2 [expr {-$offset}] $y1
-        via2 $offset $y2
-        rectangle m3 [expr {-$offset - $column}] [expr {$y1 - $column}] $column [expr {$y1 + $column}]
-        rectangle m3 [expr {-$column}] [expr {min($y1, $y2) - $column}] $column [expr {max($y1, $y2) + $column}]
-        rectangle m3 [expr {-$column}] [expr {$y2 - $column}] [expr {$offset + $column}] [expr {$y2 + $column}]
-        rectangle m2 [expr {-$offset}] [expr {$y2 - $half}] $half [expr {$y2 + $half}]
-        rectangle m2 [expr {-$half}] [expr {min($y1, $y2) - $half}] $half [expr {max($y1, $y2) + $half}]
-        rectangle m2 [expr {-$half}] [expr {$y1 - $half}] $offset [expr {$y1 + $half}]
+        via2 [list [expr {-$offset}] $inner] $lower_y
+        via2 $inner $y2
+        rectangle m3 [expr {-$offset - $column}] [expr {$y1 - $column}] [expr {-$offset + $column}] [expr {$lower_y + $column}]
+        rectangle m3 [expr {$inner - $column}] [expr {$lower_y - $column}] [expr {$inner + $column}] [expr {$y2 + $column}]
+        rectangle m2 [expr {-$offset}] [expr {$lower_y - $half}] $inner [expr {$lower_y + $half}]
+        # Upper net, its mirror image, crossing on the second track
+        via2 $offset $y1
+        via2 [list [expr {-$inner}] $offset] $upper_y
+        via2 [expr {-$inner}] $y2
+        rectangle m3 [expr {$offset - $column}] [expr {$y1 - $column}] [expr {$offset + $column}] [expr {$upper_y + $column}]
+        rectangle m3 [expr {-$inner - $column}] [expr {$upper_y - $column}] [expr {-$inner + $column}] [expr {$y2 + $column}]
+        rectangle m2 [expr {-$inner}] [expr {$upper_y - $half}] $offset [expr {$upper_y + $half}]
+        set reach [expr {$offset + [track_end]}]
+        window twist_[dict get $plan name]_$net [expr {-$reach}] [expr {$y1 - $column}] $reach [expr {$y2 + $column}] \
+            {m2 via2 m3} $lower 0 $lower_y m2 $upper 0 $upper_y m2
     }
     return $spans
 }

@@ -5,8 +5,8 @@
 # Columns and twists
 # A half of a differential net that lies in several channels joins them with a metal3 column, and the two halves of
 # a net join through twists at the axis. A twist goes into every channel that holds both halves, and into one more
-# channel where a column meets the other half if the halves are still apart; the nets of a pair take turns to cross
-# on metal3. Self-symmetric nets have a column on each side of the axis.
+# channel where a column meets the other half if the halves are still apart. Self-symmetric nets have a column on
+# each side of the axis.
 proc layout::plan_connections {channel_keys} {
     variable mirror
     set names [dict keys $channel_keys]
@@ -35,12 +35,10 @@ proc layout::plan_connections {channel_keys} {
             foreach c [dict get $found $side] { lappend groups [list $side$c] }
         }
         set joined {}
-        set count 0
         # Twists where both halves lie
         foreach c [dict get $found L] {
             if {$c in [dict get $found R]} {
-                dict lappend twists [lindex $names $c] [list $net [expr {$count % 2 ? $other : $net}]]
-                incr count
+                dict lappend twists [lindex $names $c] [list $net]
                 lappend joined [list L$c R$c]
             }
         }
@@ -70,7 +68,7 @@ proc layout::plan_connections {channel_keys} {
             foreach {side far} {L R R L} {
                 foreach c [dict get $reach $side] {
                     if {$c ni [dict get $found $side] && $c in [dict get $found $far]} {
-                        dict lappend twists [lindex $names $c] [list $net [expr {$count % 2 ? $other : $net}]]
+                        dict lappend twists [lindex $names $c] [list $net]
                         dict lappend extra [lindex $names $c] ${net}_$side [mirror_key ${net}_$side]
                         set placed 1
                         break
@@ -80,38 +78,6 @@ proc layout::plan_connections {channel_keys} {
             }
             if {!$placed} {
                 error "the two halves of $net and $other meet in no channel where they could twist"
-            }
-            incr count
-        }
-        # Twists in even count
-        # A net on metal3 in a twist gains what its partner on metal2 does not, and a few hundredths of a femtofarad
-        # on DP or LP turn into millivolts of offset. A second twist with the partner on metal3 balances the first,
-        # in the next channel that one column of one more channel brings both halves to.
-        if {$count % 2} {
-            set placed 0
-            foreach c [lsort -integer -decreasing [concat [dict get $reach L] [dict get $reach R]]] {
-                foreach d {1 -1} {
-                    set next [expr {$c + $d}]
-                    if {$next < 0 || $next >= [llength $names]} continue
-                    foreach {side far} {L R R L} {
-                        if {$next ni [dict get $reach $side] || $c ni [dict get $reach $far] || $next in [dict get $reach $far]} continue
-                        # Column of the far half stretched by one channel
-                        set list [lsort -integer [concat [dict get $reach $far] $next]]
-                        set span [list [lindex $list 0] [lindex $list end]]
-                        dict set spans ${net}_$far $span
-                        dict set spans [mirror_key ${net}_$far] $span
-                        dict lappend extra [lindex $names $next] ${net}_$far [mirror_key ${net}_$far]
-                        if {$next ni [dict get $found $side]} {
-                            dict lappend extra [lindex $names $next] ${net}_$side [mirror_key ${net}_$side]
-                        }
-                        dict lappend twists [lindex $names $next] [list $net [expr {$count % 2 ? $other : $net}]]
-                        incr count
-                        set placed 1
-                        break
-                    }
-                    if {$placed} break
-                }
-                if {$placed} break
             }
         }
     }

@@ -73,6 +73,7 @@ proc layout::build {gds_path} {
     variable top
     variable draft
     variable shapes {}
+    variable windows {}
     variable columns
     variable ring_x
     variable ring_width
@@ -306,6 +307,7 @@ proc layout::main {} {
         error "the GDS goes under build/, not to $gds"
     }
     build $gds
+    write_windows [file rootname $gds].windows $sizes_path
     if {[feedback count] > 0} {
         error "Magic reported [feedback count] problems while drawing"
     }

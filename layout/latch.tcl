@@ -36,6 +36,10 @@ proc layout::latch_rows {} {
     }
     set latch [expr {max([lindex [dict get $half LATCHN_L] 1], [lindex [dict get $half LATCHP_L] 1]) + [margin centre_gap] / 2.0}]
     set latch [expr {max($latch, [cross_offset] + [latch_margin])}]
+    # The latch devices' strips keep the metal1 spacing from the outer jogs of the gate crossing
+    foreach name {LATCHN_L LATCHP_L} {
+        set latch [expr {max($latch, [lindex [dict get $half $name] 1] + [latch_outer] + [rule via1] / 2.0 + [rule m1_space])}]
+    }
     set reset [expr {$latch - [lindex [dict get $half LATCHP_L] 0] + [space_of $left LATCHP_L RESETL_L] + [lindex [dict get $half RESETL_L] 1]}]
     set inverter [expr {max($reset - [lindex [dict get $half RESETL_L] 0] + [space_of $left RESETL_L INVP_L] + [lindex [dict get $half INVP_L] 1],
         $latch - [lindex [dict get $half LATCHN_L] 0] + [space_of $left LATCHN_L INVN_L] + [lindex [dict get $half INVN_L] 1])}]
@@ -59,9 +63,28 @@ proc layout::space_of {segments a b} {
 }
 
 # The crossing of the latch gates
-# Each latch node reaches the far latch's gates through a metal1 riser at this distance from the axis.
+# Each latch node reaches the far latch's gates through a metal1 riser at cross_offset from the axis. Between the
+# risers the two nodes cross as the twists of the channels do, on two levels between the gate levels: LP rises on a
+# metal1 jog at -latch_outer from the NMOS gate level to the lower one, crosses it on metal2 and rises on a jog at
+# +latch_inner to the PMOS gate level; LN is its mirror image, crossing on the upper level. Each node then carries the
+# same length on metal1 and metal2 and the same count of via1 inside the crossing, and the two differ only in the
+# level that they cross on.
+# The inner jogs of the two nodes face each other on the PMOS gate level, a metal2 spacing apart
+proc layout::latch_inner {} {
+    return [grid_up [expr {max([rule via1] / 2.0 + [rule m1_space] / 2.0, [via1_m2_half] + [rule m2_space] / 2.0)}]]
+}
+
+proc layout::latch_outer {} {
+    return [grid_up [expr {[latch_inner] + [rule via1] + [rule m1_space]}]]
+}
+
 proc layout::cross_offset {} {
-    return [grid_up [expr {max([stub_half], [rule via1] / 2.0) + [rule m1_space] / 2.0}]]
+    return [grid_up [expr {[latch_outer] + [rule via1] / 2.0 + max([stub_half], [rule via1] / 2.0) + [rule m1_space]}]]
+}
+
+# Pitch of the gate levels and the two crossing levels between them, a via1 pad and the metal2 spacing
+proc layout::latch_jog {} {
+    return [grid_up [expr {[rule via1] + [rule m2_space]}]]
 }
 
 # From the crossing's via to the far latch's strap, two grid steps over the metal2 spacing
@@ -183,7 +206,8 @@ proc layout::place_pmos_row {row_name diffusion_top gate_level} {
         }
     }
     # Gate contacts of the two rows face each other, a poly spacing apart
-    set pitch [expr {max(2 * [via1_m2_half] + [rule m2_space], 2 * $pad_half + [rule poly_space])}]
+    # The latch gates cross on two levels between the gate levels
+    set pitch [expr {max(3 * [latch_jog], 2 * $pad_half + [rule poly_space])}]
     set bottom [grid_up [expr {max($diffusion_top + [rule nwell_ndiff] + [rule nwell_pdiff] + $below,
         $gate_level + $pitch + $below - $pad_half)}]]
     set placed {}

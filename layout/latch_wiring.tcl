@@ -112,19 +112,18 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         set pad [lindex [gate_xs $inverter_n] 0]
         set landing [expr {$pad - $sign * [landing_offset]}]
         m1 [expr {$pad - $stub}] [gate_level $inverter_n] [expr {$pad + $stub}] [gate_level $inverter_p]
-        gate_reach [expr {$side eq "L" ? $inverter_n : $inverter_p}] $landing
+        gate_reach $inverter_n $landing
 
-        # GATE CROSSING
-        # The left node crosses at the NMOS gate level and the right node at the PMOS gate level, each from its
-        # own inverter's gates to the far latch's riser.
-        set level [expr {$side eq "L" ? $low : $high}]
-        via1 $landing $level
-        via1 [expr {-$riser}] $level
-        m2_bar $landing $level [expr {-$riser}] $level $strap_half
+        # NODE TO THE CROSSING
+        # Each node runs at the NMOS gate level from its own inverter's gates past its outer jog of the crossing to
+        # the inner jog's place, as far in as its twin's run at the PMOS gate level, so that both crossing levels
+        # lie between the same runs of the two nodes.
+        set jog [expr {$sign * [latch_inner]}]
+        via1 $landing $low
+        m2_bar $landing $low $jog $low $strap_half
+        m2_bar [expr {$sign * [latch_outer]}] $low $jog $low [expr {[rule via1] / 2.0}]
 
-        # RESET DRAIN DOWN TO THE CROSSING
-        # Both drops reach the NMOS gate level, although the right node crosses higher, so that the two nodes
-        # carry equal wiring.
+        # RESET DRAIN DOWN TO THE NODE
         set y [pin_level $reset_latch bottom]
         foreach x [strip_xs $reset_latch $own] {
             via1 $x $y along
@@ -198,5 +197,33 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         dict set clock level $top
         set clock_x [expr {-$clock_x}]
     }
+    latch_crossing $low $high
     return [dict create outputs $outputs clock_level [dict get $clock level]]
+}
+
+# LATCH CROSSING
+# LP, the left node, crosses on the lower of two levels between the gate levels and LN on the upper, each from its
+# outer jog at the NMOS gate level to its inner jog and on to the PMOS gate level of the far riser.
+proc layout::latch_crossing {low high} {
+    set pad [expr {[rule via1] / 2.0}]
+    set inner [latch_inner]
+    set outer [latch_outer]
+    set cross [cross_offset]
+    set lower [on_grid [expr {$low + ($high - $low) / 3.0}]]
+    set upper [on_grid [expr {$low + 2 * ($high - $low) / 3.0}]]
+    foreach {x1 x2 far level} [list -$outer $inner $cross $lower $outer -$inner -$cross $upper] {
+        foreach {x y} [list $x1 $low $x1 $level $x2 $level $x2 $high $far $high] { via1 $x $y }
+        # A jog shorter than two via1 pads and the metal1 spacing is drawn at the pad width, so that no notch stays
+        # between its pads
+        foreach {x y1 y2} [list $x1 $low $level $x2 $level $high] {
+            set half [expr {$y2 - $y1 < [rule via1] + [rule m1_space] + 2 * [rule via1_end] + 1e-6 ? $pad : [stub_half]}]
+            m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        }
+        m2_bar $x1 $level $x2 $level $pad
+        m2_bar $x2 $high $far $high $pad
+    }
+    lassign [via1_m1_half] - pad_y
+    set reach [expr {$outer + [via1_m2_half]}]
+    window latch_crossing [expr {-$reach}] [expr {$low - $pad_y}] $reach [expr {$high + $pad_y}] {m1 via1 m2} \
+        LP 0 $lower m2 LN 0 $upper m2
 }

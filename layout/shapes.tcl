@@ -193,3 +193,30 @@ proc layout::well_tap {x1 y1 x2 y2} {
     rectangle li $x1 $y1 $x2 $y2
     m1 $x1 $y1 $x2 $y2
 }
+
+# ------------------------------------------------------------------------------------------------ CROSSING WINDOWS
+
+# Crossing window on the axis, with a point on a shape of each twin net inside it
+proc layout::window {name x1 y1 x2 y2 layers net_a x_a y_a layer_a net_b x_b y_b layer_b} {
+    variable windows
+    if {abs($x1 + $x2) > 1e-6} {
+        error "crossing window $name is not centred on the axis: x $x1 to $x2"
+    }
+    set box [lmap value [list $x1 $y1 $x2 $y2] {on_grid $value}]
+    set probes [list $net_a [on_grid $x_a] [on_grid $y_a] $layer_a $net_b [on_grid $x_b] [on_grid $y_b] $layer_b]
+    lappend windows [concat [list window $name] $box [list [join $layers ,]] $probes]
+}
+
+# Windows file beside the GDS
+proc layout::write_windows {path sizes_path} {
+    variable windows
+    variable root
+    set relative [string range $sizes_path [string length $root/] end]
+    set channel [open $path w]
+    puts $channel "# Crossing windows of the cell, written by layout/generate.tcl (make layout) from $relative"
+    puts $channel "# window NAME X1 Y1 X2 Y2 LAYERS NET_A XA YA LAYER_A NET_B XB YB LAYER_B, in um from the axis"
+    foreach line $windows {
+        puts $channel [join $line " "]
+    }
+    close $channel
+}

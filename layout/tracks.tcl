@@ -27,11 +27,17 @@ proc layout::mirror_key {key} {
     return $key
 }
 
-# Twist offset from the axis
-# In a twist one net crosses on metal3 between via2s at -offset and +offset, and the other crosses on a metal2 jog
-# at the axis, which keeps the metal2 spacing to the via2 pads.
+# Twist offsets from the axis
+# A twist spans four tracks. The net whose left half lies on the lowest track rises on metal3 at -offset to the
+# third track, crosses it on metal2 and rises at +inner to the top track; its twin is its mirror image, crossing on
+# the second track. Each net then carries the same length on metal2 and on metal3 and the same count of via2, each has
+# one half on the lowest track and one on the top track, and the two differ only in the track that they cross on.
+proc layout::twist_inner {} {
+    return [grid_up [expr {[column_half] + [rule m3_space] / 2.0}]]
+}
+
 proc layout::twist_offset {} {
-    return [grid_up [expr {[track_half] + [rule m2_space] + [rule via2] / 2.0 + [rule via2_m2_end]}]]
+    return [grid_up [expr {[twist_inner] + 2 * [column_half] + [rule m3_space]}]]
 }
 
 proc layout::wires {below above channel} {
@@ -113,8 +119,8 @@ proc layout::wire_span {wire places} {
 }
 
 # Track units
-# A unit is a wire and its mirror on one track, or a twist: two mirrored pairs on neighbouring tracks with the
-# crossing between them. The level whose pins come more from below takes the lower track.
+# A unit is a wire and its mirror on one track, or a twist: two mirrored pairs on tracks three apart, with the two
+# crossings on the tracks between them. The level whose pins come more from below takes the lower track.
 proc layout::units {wires twisted} {
     set by_key {}
     foreach wire $wires {
@@ -141,7 +147,8 @@ proc layout::units {wires twisted} {
             }
             lappend levels [list $score $pair]
         }
-        set levels [lmap level [lsort -integer -decreasing -index 0 $levels] {lindex $level 1}]
+        lassign [lmap level [lsort -integer -decreasing -index 0 $levels] {lindex $level 1}] lower upper
+        set levels [list $lower {} {} $upper]
         lappend units [dict create name $left levels $levels twist 1 box $box]
     }
     dict for {key wire} $by_key {
@@ -200,25 +207,25 @@ proc layout::pack {wires units order} {
             }
             for {set t $first} {1} {incr t} {
                 set fits 1
+                # Metal3 of two twists keeps a free track between them
                 if {[dict get $unit twist]} {
                     foreach other $twist_tracks {
-                        if {abs($other - $t) < 3} { set fits 0 }
+                        if {abs($other - $t) < 5} { set fits 0 }
                     }
                 }
-                # Tracks beside a twist stay clear of it, so that the twist sees only its own pair
-                # Two twists may share the clear track between them, which holds no wire.
-                set i 0
+                # Tracks beside a twist stay clear within its box, so that its crossings see only its own pair
                 if {[dict get $unit twist]} {
                     foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
                         if {$neighbour < 0 || $neighbour >= [llength $tracks]} continue
                         lassign [dict get $unit box] x1 x2
                         foreach taken [lindex $tracks $neighbour] {
-                            lassign $taken left right kind
-                            if {$kind eq "clear"} continue
+                            lassign $taken left right
                             if {$x1 < $right + $space && $left < $x2 + $space} { set fits 0 }
                         }
                     }
+                    if {$t < 1} { set fits 0 }
                 }
+                set i 0
                 foreach spans $need {
                     foreach span $spans {
                         lassign $span x1 x2
@@ -241,9 +248,8 @@ proc layout::pack {wires units order} {
             if {[dict get $unit twist]} {
                 lappend twist_tracks $t
                 foreach neighbour [list [expr {$t - 1}] [expr {$t + [llength $need]}]] {
-                    if {$neighbour < 0} continue
                     while {[llength $tracks] <= $neighbour} { lappend tracks {} }
-                    lset tracks $neighbour [concat [lindex $tracks $neighbour] [list [concat [dict get $unit box] clear]]]
+                    lset tracks $neighbour [concat [lindex $tracks $neighbour] [list [dict get $unit box]]]
                 }
             }
         }

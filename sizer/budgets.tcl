@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
-# Node budgets: the extracted cell's wiring against the kit's wiring budgets
+# Node budgets: the extracted cell's wiring against the kit's wiring budgets, and the balance of its mirrored pairs
 
-source [file join [file dirname [file normalize [info script]]] wiring.tcl]
+set budgets_here [file dirname [file normalize [info script]]]
+source [file join $budgets_here wiring.tcl]
+source [file join $budgets_here budgets_imbalance.tcl]
 
 namespace eval budgets {}
 
@@ -138,31 +140,37 @@ proc budgets::measured_on {sizes_path nodes_path} {
 }
 
 # OPEN BUDGETS
-# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a list; comments and rows of another kind are read past
+# Budgets still open, from rows 'budget:KIT:NODE:PARTNER reason' of a list
 proc budgets::open_list {kitname path} {
+    set known [lmap entry [budgets $kitname] {lrange $entry 0 1}]
+    return [open_rows budget $kitname $path $known "no budget of kit $kitname"]
+}
+
+# Rows 'KIND:KIT:NODE:PARTNER reason' of a list for kit, as {node partner}, each of them one of known
+# Comments, rows of another kind and rows of another kit are read past; what names none of known fails.
+proc budgets::open_rows {kind kitname path known unknown} {
     if {![file readable $path]} {
         error "list of open budgets $path: not found"
     }
-    set known [lmap entry [budgets $kitname] {lrange $entry 0 1}]
     set result {}
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
     foreach line $lines {
-        if {![string match "budget:*" $line]} continue
-        if {![regexp {^budget:([^:\s]+):([^:\s]+):([^:\s]+)\s+\S} $line -> kit node partner]} {
-            error "list of open budgets $path: '$line' is not 'budget:KIT:NODE:PARTNER reason'"
+        if {![string match "$kind:*" $line]} continue
+        if {![regexp "^$kind:(\[^:\\s\]+):(\[^:\\s\]+):(\[^:\\s\]+)\\s+\\S" $line -> kit node partner]} {
+            error "list of open budgets $path: '$line' is not '$kind:KIT:NODE:PARTNER reason'"
         }
         if {$kit ne $kitname} continue
         if {[list $node $partner] ni $known} {
-            error "list of open budgets $path: budget:$kit:$node:$partner names no budget of kit $kitname"
+            error "list of open budgets $path: $kind:$kit:$node:$partner names $unknown"
         }
         lappend result [list $node $partner]
     }
     return $result
 }
 
-# Table of the check, and how many rows fail
+# Table of the check and of the pair imbalance, and how many rows fail
 # A row over its budget fails unless the list of open budgets holds it, and a listed budget that is met fails too.
 proc budgets::command {sizes_path nodes_path {reference_path ""} {open_path ""}} {
     set sizes [sizes::read $sizes_path]
@@ -176,6 +184,7 @@ proc budgets::command {sizes_path nodes_path {reference_path ""} {open_path ""}}
     }
     lappend lines [format "%-5s %-7s %9s %9s %s" node partner figure_fF budget_fF verdict]
     set open [expr {$open_path eq "" ? {} : [open_list $kitname $open_path]}]
+    set open_imbalances [expr {$open_path eq "" ? {} : [open_imbalances $kitname $open_path]}]
     set over 0
     set failed 0
     foreach row [check $kitname $nodes_path $scales] {
@@ -191,7 +200,9 @@ proc budgets::command {sizes_path nodes_path {reference_path ""} {open_path ""}}
         lappend lines [format "%-5s %-7s %9.4f %9.4f %s" $node $partner $figure $budget $verdict]
     }
     lappend lines "$over of [llength [budgets $kitname]] budgets over, $failed failing"
-    return [list $failed [join $lines \n]]
+    lassign [imbalance_table $kitname $nodes_path $open_imbalances] imbalances_failed imbalance_lines
+    lappend lines "" {*}$imbalance_lines
+    return [list [expr {$failed + $imbalances_failed}] [join $lines \n]]
 }
 
 # MAIN
@@ -211,7 +222,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "budgets.tcl: $result"
         exit 1
     }
-    lassign $result over text
+    lassign $result failed text
     puts $text
-    exit [expr {$over > 0}]
+    exit [expr {$failed > 0}]
 }

@@ -11,12 +11,12 @@ file delete -force $scratch
 file mkdir $scratch
 
 # HELPERS
-# The hand file with a node's total, or its wiring to a partner, set to fF. A total moves with the wiring to VSS,
-# and a pair of two nodes changes on both rows, so that the file stays whole.
-proc with_figure {name node partner value} {
+# The hand file, or the file from, with a node's total, or its wiring to a partner, set to fF. A total moves with
+# the wiring to VSS, and a pair of two nodes changes on both rows, so that the file stays whole.
+proc with_figure {name node partner value {from ""}} {
     global inside scratch
     set columns [wiring::node_columns]
-    set lines [split [string trimright [read_file $inside] \n] \n]
+    set lines [split [string trimright [read_file [expr {$from eq "" ? $inside : $from}]] \n] \n]
     set fields [split [lsearch -inline -regexp $lines "^$node\t"] \t]
     if {$partner eq "total"} {
         set changes [list $node to_VSS_fF [expr {$value - [lindex $fields 1]}]]
@@ -91,6 +91,7 @@ test budgets.inside_every_budget_passes {
     lassign [command check $committed $inside] status output
     expect {$status == 0} "exit status $status: $output"
     expect {[regexp -line {^0 of 10 budgets over, 0 failing$} $output]} $output
+    expect {[regexp -line {^0 of 40 imbalances over, 0 failing$} $output]} $output
 }
 
 test budgets.figure_at_each_budget_passes {
@@ -164,8 +165,9 @@ test budgets.command_without_its_arguments_fails {
 }
 
 # OPEN BUDGETS
+# DN is lifted with DP, so that the pair's wiring to VSS stays within its imbalance bound
 test budgets.open_over_passes {
-    set path [with_figure open_dp_over DP total 6.0001]
+    set path [with_figure open_dp_over DP total 6.0001 [with_figure open_dn_lifted DN total 5.9501]]
     lassign [command check $committed $path --open tests/cases/budgets/open_dp.txt] status output
     expect {$status == 0} "exit status $status: $output"
     expect {[regexp -line {^DP +total +6.0001 +6.0000 over, open$} $output]} $output

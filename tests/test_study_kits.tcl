@@ -267,7 +267,8 @@ test study.borrowed_node_table {
     expect {[llength $rows] == 6} "rows $rows"
     foreach row $rows {
         lassign [lmap cell [split [string trim $row |] |] {string trim $cell}] node lent borrowed
-        expect {$lent > 0 && abs($borrowed - 0.9163 * $lent) <= 0.006} "$node: $lent and $borrowed"
+        # Both columns are rounded to 0.01 fF
+        expect {$lent > 0 && abs($borrowed - 0.9163 * $lent) <= 0.005 + 0.9163 * 0.005 + 1e-9} "$node: $lent and $borrowed"
     }
     set sky130 [dict create kit sky130 sizes [sizes::read design/sky130/strongarm_boosted.sizes.tcl]]
     expect_error {kit sky130 borrows no wiring} {study::borrowed_node_table $sky130}

@@ -41,8 +41,8 @@ test wiring.borrowed_nodes_scale_the_sky130_cell {
         near [expr {1e15 * [wiring::capacitance sg13g2 $borrower $node]}] \
             [expr {1e15 * $scale * [wiring::capacitance sky130 $lender $node]}] 1e-9
     }
-    # DP of the committed SKY130 cell by the table, 9.91 fF, as in the note "Predictions against ngspice"
-    near [expr {1e15 * [wiring::capacitance sky130 $lender DP]}] 9.91 0.01
+    # DP of the committed SKY130 cell by the table, 7.36 fF, as make budgets measured it (7.37 fF)
+    near [expr {1e15 * [wiring::capacitance sky130 $lender DP]}] 7.36 0.01
 }
 
 test wiring.borrowed_rows_keep_their_partners {

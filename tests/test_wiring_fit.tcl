@@ -59,8 +59,8 @@ test wiring.grid_extremes_by_hand {
     near [lindex $dp 2 0] 13.99 1e-9
     near [lindex $dp 2 1] 34.57 1e-9
     expect {[lindex $dp 3] eq "-"}
-    # The tail's drains: 2 units of 8 fingers, four drains each, to 4 units of 6 fingers, three each, at 2 um
-    near [lindex $tail 0 0] 16.0 1e-9
+    # The tail's drains: 2 units of 6 fingers, three drains each, to 4 units of 6 fingers, three each, at 2 um
+    near [lindex $tail 0 0] 12.0 1e-9
     near [lindex $tail 0 1] 24.0 1e-9
 }
 

@@ -1,7 +1,7 @@
 # Written by make size (tclsh sizer/engine.tcl size sky130), the sizing engine's choice; edit kits/sky130.tcl, not this file
 kit sky130
 cell strongarm_boosted
-device tail        nfet_01v8     units 2 fingers 8 w 2.0 l 0.15
+device tail        nfet_01v8     units 2 fingers 6 w 2.0 l 0.15
 device input       nfet_01v8     units 6 fingers 2 w 0.42 l 0.3
 device boost       nfet_01v8     units 2 fingers 2 w 0.42 l 0.3
 device latch_n     nfet_01v8_lvt units 1 fingers 2 w 0.6 l 0.15

@@ -1,0 +1,286 @@
+#!/usr/bin/env tclsh
+# Systematic offset of a cell netlist: the offset bench without mismatch at three corners, held to 1.0 mV
+
+source [file join [file dirname [file normalize [info script]]] .. benches run.tcl]
+
+namespace eval systematic {
+    variable script [file normalize [info script]]
+    variable kit sky130
+    variable corners {tt ss_cold ff_hot}
+    variable deck [file join $sizes::root benches offset.sp]
+    # The offset is signed, so the limit holds its magnitude (finding P3 of the design review)
+    variable limit_mv 1.0
+    # One ngspice run for each corner and netlist at once
+    variable parallel_runs 3
+    # The gate runs the bench's search on to 14 halvings, 18 uV, where the bench stops at 0.29 mV for its Monte
+    # Carlo, because a resolution a third of the limit would leave figures near 1.0 mV undecided
+    variable halvings 14
+}
+
+# SEARCH
+# Bound and resolution in mV of the deck's search, from its bracket and its count of halvings
+proc systematic::search {deck} {
+    if {![file readable $deck]} {
+        error "deck $deck: not found"
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set number {-?[0-9]+(?:\.[0-9]*)?}
+    foreach {name pattern} [list low "^set low = ($number)\$" high "^set high = ($number)\$" \
+            halvings {^while step lt ([0-9]+) and \$flipped$}] {
+        if {![regexp -line $pattern $text -> $name]} {
+            error "deck $deck: no line that gives the search's $name"
+        }
+    }
+    if {$high <= 0 || $low != -$high || $halvings < 1} {
+        error "deck $deck: a search from $low to $high mV in $halvings halvings, expected a bracket about 0"
+    }
+    return [dict create bound [expr {double($high)}] resolution [expr {($high - $low) / 2.0 ** $halvings}]]
+}
+
+# Copy of the deck in a folder, its search run on to a count of halvings
+proc systematic::finer_deck {deck folder halvings} {
+    search $deck
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line {^while step lt [0-9]+ and \$flipped$} $text "while step lt $halvings and \$flipped" text]
+    if {$count != 1} {
+        error "deck $deck: [expr {$count ? "$count search loops" : "no search loop"}], expected one"
+    }
+    set path [file join $folder [file tail $deck]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# LOG
+# Offset in mV from a run's log. It needs exactly one line offset_mv = NUMBER. A value in the search's outermost
+# bracket fails too, because it can't be told from a flip at the bound, where the bench prints no value.
+proc systematic::read_offset {log search} {
+    if {![file readable $log]} {
+        error "no log $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set lines [regexp -all -inline -line {^\s*offset_mv\M.*$} $text]
+    if {![llength $lines]} {
+        set reasons [regexp -all -inline -line {^offset: .*$} $text]
+        if {[llength $reasons]} {
+            error "$log has no offset_mv line, and the bench printed: [join $reasons {; }]"
+        }
+        error "$log has no offset_mv line"
+    }
+    if {[llength $lines] > 1} {
+        error "$log has [llength $lines] offset_mv lines, expected one"
+    }
+    set line [string trim [lindex $lines 0]]
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "^offset_mv = ($number)\$" $line -> value]} {
+        error "$log: can't read '$line', expected offset_mv = NUMBER"
+    }
+    set bound [dict get $search bound]
+    set resolution [dict get $search resolution]
+    if {abs($value) >= $bound - $resolution} {
+        error "$log: offset_mv = $value lies at the search's bound of $bound mV, within its resolution of\
+            [format %.3f $resolution] mV"
+    }
+    return [expr {double($value)}]
+}
+
+# RUNS
+# One run of the offset bench without mismatch; returns the run's error, or nothing
+proc systematic::bench_run {netlist corner folder deck} {
+    variable kit
+    if {[catch {bench::run $kit $corner $deck [list $netlist] $folder 0} message]} {
+        return $message
+    }
+    return ""
+}
+
+# Runs of jobs {label netlist corner} at once, each in folder/label. Returns rows {label value message}, in the
+# order of the jobs, with the offset in mV, or an empty value and the reason that the run gave none.
+proc systematic::simulate {jobs folder} {
+    variable script
+    variable deck
+    variable parallel_runs
+    variable halvings
+    # The folder is cleared first, so a netlist inside it would be deleted before its run
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            error "job [list $job] is not {label netlist corner}"
+        }
+        if {[string first [file normalize $folder]/ [file normalize [lindex $job 1]]] == 0} {
+            error "netlist [lindex $job 1] lies inside the run folder $folder, which is cleared before the runs"
+        }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set finer [finer_deck $deck $folder $halvings]
+    set search [search $finer]
+    set scripts {}
+    foreach job $jobs {
+        lassign $job label netlist corner
+        set call [list systematic::bench_run [file normalize $netlist] $corner [file join [file normalize $folder] $label] \
+            [file normalize $finer]]
+        lappend scripts [list $label "[list source $script]\n$call"]
+    }
+    set results [ngspice::parallel $scripts $parallel_runs $folder]
+    set rows {}
+    foreach job $jobs {
+        set label [lindex $job 0]
+        set failure [dict get $results $label]
+        if {$failure eq "" && [catch {read_offset [file join $folder $label run.log] $search} value]} {
+            set failure $value
+        }
+        if {$failure ne ""} {
+            lappend rows [list $label "" $failure]
+        } else {
+            lappend rows [list $label $value ""]
+        }
+    }
+    return $rows
+}
+
+# VERDICT
+# Row of the greatest magnitude among rows {corner value message} with a value; the first of equals, or
+# nothing when no row has a value
+proc systematic::worst {rows} {
+    set best ""
+    foreach row $rows {
+        set value [lindex $row 1]
+        if {$value eq ""} continue
+        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# A row fails where it has no value or its magnitude exceeds the limit; exactly the limit passes. Rows are
+# {corner value message}, or {corner value message drawn mirrored} with the figures of the two orientations whose
+# mean the value is. Returns {failing text}.
+proc systematic::report {netlists rows} {
+    variable deck
+    variable halvings
+    variable limit_mv
+    if {![llength $rows]} {
+        error "no corner to judge"
+    }
+    set lines {}
+    foreach netlist $netlists name {netlist mirrored} {
+        if {$netlist ne ""} { lappend lines "$name [file normalize $netlist]" }
+    }
+    lappend lines "deck [file normalize $deck] searched to $halvings halvings, mismatch off" \
+        [format "%-8s %10s %10s %10s  %s" corner drawn_mV mirror_mV offset_mV verdict]
+    set failing 0
+    foreach row $rows {
+        lassign $row corner value message drawn mirrored
+        if {[llength $row] ni {3 5} || ($value eq "") == ($message eq "")} {
+            error "row [list $row] is not {corner value message ?drawn mirrored?} with a value or a message"
+        }
+        set sides {}
+        foreach figure [list $drawn $mirrored] {
+            if {[string is double -strict $figure]} {
+                lappend sides [format %+.3f $figure]
+            } else {
+                lappend sides -
+            }
+        }
+        if {$value eq ""} {
+            incr failing
+            lappend lines [format "%-8s %10s %10s %10s  %s" $corner {*}$sides none "fails: $message"]
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "corner $corner: offset '$value' is not a number"
+        }
+        set verdict ok
+        if {abs($value) > $limit_mv} {
+            incr failing
+            set verdict "over $limit_mv mV in magnitude"
+        }
+        lappend lines [format "%-8s %10s %10s %+10.3f  %s" $corner {*}$sides $value $verdict]
+    }
+    set worst [worst $rows]
+    set summary "$failing of [llength $rows] corners failing"
+    if {$worst ne ""} {
+        append summary [format ", the greatest magnitude %.3f mV at %s, against %s mV" \
+            [expr {abs([lindex $worst 1])}] [lindex $worst 0] $limit_mv]
+    }
+    lappend lines $summary
+    return [list $failing [join $lines \n]]
+}
+
+# MIRROR IMAGE
+# signoff's rc extraction of the mirror image of a cell gives other resistor networks than that of the cell, and
+# on the symmetric SKY130 cell the two offsets differ by up to 1.3 mV while every wiring capacitance agrees to
+# 0.1 aF. So the gate holds the mean of the two orientations, and prints both.
+# Rows {corner mean message drawn mirrored} from two lists of rows {corner value message} in the same order
+proc systematic::combine {drawn_rows mirrored_rows} {
+    if {[llength $drawn_rows] != [llength $mirrored_rows]} {
+        error "[llength $drawn_rows] corners of the drawn cell against [llength $mirrored_rows] of its mirror image"
+    }
+    set rows {}
+    foreach drawn $drawn_rows mirrored $mirrored_rows {
+        lassign $drawn corner value message
+        lassign $mirrored other other_value other_message
+        if {$corner ne $other} {
+            error "corner $corner of the drawn cell against $other of its mirror image"
+        }
+        if {$value eq "" || $other_value eq ""} {
+            set reasons [lsearch -all -inline -not -exact [list $message $other_message] ""]
+            lappend rows [list $corner "" [join $reasons {; }] $value $other_value]
+        } else {
+            lappend rows [list $corner [expr {($value + $other_value) / 2.0}] "" $value $other_value]
+        }
+    }
+    return $rows
+}
+
+# The three corners of a netlist, and of its mirror image where given, each in folder/LABEL; returns
+# {failing text}
+proc systematic::run {netlist mirrored folder} {
+    variable corners
+    set netlists [lsearch -all -inline -not -exact [list $netlist $mirrored] ""]
+    foreach path $netlists {
+        if {![file readable $path]} {
+            error "netlist $path: not found"
+        }
+    }
+    set jobs [lmap corner $corners {list $corner $netlist $corner}]
+    if {$mirrored ne ""} {
+        lappend jobs {*}[lmap corner $corners {list mirrored_$corner $mirrored $corner}]
+    }
+    set rows [simulate $jobs $folder]
+    if {$mirrored ne ""} {
+        set count [llength $corners]
+        set mirrored_rows [lmap row [lrange $rows $count end] {lset row 0 [string range [lindex $row 0] 9 end]}]
+        set rows [combine [lrange $rows 0 [expr {$count - 1}]] $mirrored_rows]
+    }
+    return [report $netlists $rows]
+}
+
+# MAIN
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] ne "run" || [llength $argv] ni {3 4}} {
+        puts stderr "usage: systematic.tcl run NETLIST ?MIRRORED_NETLIST? FOLDER"
+        exit 2
+    }
+    if {[llength $argv] == 3} {
+        lassign $argv -> netlist folder
+        set mirrored ""
+    } else {
+        lassign $argv -> netlist mirrored folder
+    }
+    if {[catch {systematic::run $netlist $mirrored $folder} result]} {
+        puts stderr "systematic.tcl: $result"
+        exit 1
+    }
+    lassign $result failing text
+    puts $text
+    exit [expr {$failing > 0}]
+}
