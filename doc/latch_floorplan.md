@@ -57,20 +57,19 @@ We extracted the cell with `tclsh sizer/wiring.tcl measure SIZES FOLDER`. Figure
 
 ## Systematic offset
 
-The block is not yet balanced enough for the offset row. Signoff's offset bench gives the written cell a mean of 22.5 mV over 40 samples at tt, against 5.3 mV before. We ran that bench's deck (sample 1 at tt, from `signoff run signoff/sky130.toml` on cabde2b) with mismatch switched off (`MC_MM_SWITCH=0`) on four versions of the extracted netlist.
+The block of cabde2b left the cell 16.4 mV of offset with mismatch off, from unequal wiring of LP and LN and of DP and DN. The redraw of issue 23 makes the drawn geometry mirror onto itself about the axis on every drawn layer, outside three crossing windows that `design/sky130/strongarm_boosted.windows` lists.
 
-| Extracted netlist | Offset without mismatch (mV) |
-|---|---|
-| the cell before, 9e1bb7d | 1.0 |
-| the written cell, cabde2b | 16.4 |
-| cabde2b, every resistor at 1 mOhm | 11.0 |
-| cabde2b, every resistor at 1 mOhm and every capacitor at 1e-21 F | 0.0 |
-| cabde2b, resistors shorted and the capacitors on LP and LN at 1e-21 F | 2.4 |
-| cabde2b, resistors shorted and the capacitors on DP, DN and TAIL at 1e-21 F | 4.8 |
+- In each twist of a channel the two nets span four tracks. Each net has one half on the lowest track and one on the top track, and the two cross on the two tracks between, on metal3 jogs that are each other's mirror image. Each carries the same length on metal2 and metal3 and the same count of via2.
+- The latch gates cross the same way on two levels between the NMOS and PMOS gate levels, on metal1 jogs, and each node runs at the NMOS gate level as far in as its twin's run at the PMOS gate level.
+- `make systematic` runs the offset bench without mismatch on the extracted cell and on its mirror image. signoff's rc extraction of the mirror image gives other resistor networks, so the two orientations differ by up to 1.6 mV on the same geometry, with every wiring capacitance equal. The gate holds their mean.
 
-- The devices themselves are balanced. The offset comes from the wiring, about 5 mV from its resistance and the rest from its capacitance on the latch nodes and on the drains.
-- The largest unequal pairs are TAIL to DN against TAIL to DP (3.32 against 3.25 fF), LN to VDD against LP to VDD (0.97 against 0.92 fF) and LP to DP against LN to DN (0.28 against 0.25 fF). LP crosses at the NMOS gate level and LN at the PMOS gate level, so LP sees more of the drains and LN more of the n-well. The drains' share comes from the channels under the block, where DP and DN now twist in another channel than before.
-- We have not repaired this yet. It stands in the offset row's pending reason.
+| Corner | Drawn (mV) | Mirror image (mV) | Mean (mV) |
+|---|---|---|---|
+| tt | +0.980 | +0.302 | +0.641 |
+| ss_cold | +1.675 | +0.082 | +0.879 |
+| ff_hot | +0.870 | +0.229 | +0.549 |
+
+The figures come from `make systematic` on 6aa6b77. The balanced block costs wiring and speed. LP and LN carry 3.95 fF against 3 fF, held open in `signoff/budgets_open`, and at the energy bench's 1 mV the cell regenerates without an offset to help it. At 20 mV the written sizes of 5a9e9c0 took 281 fJ at ff_hot on the symmetric cell and 305 fJ at 1 mV. The engine's grid took back two units of six tail fingers, which gave 295 fJ.
 
 ## Checks
 
