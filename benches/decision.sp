@@ -1,4 +1,4 @@
-Decision time of the StrongARM comparator at three common modes, after idle and in a steady cycle
+Decision time of the StrongARM comparator at three common modes and both signs, after idle and in a steady cycle
 
 * SETTINGS
 * Idle is the DC operating point with CLK low, an endless hold. The first edge comes at 1 ns, and the steady
@@ -37,24 +37,31 @@ set num_threads=1
 optran 1 100 1 100n 10u 0
 
 * CASES
-* 1 mV at VCM = 0.5, 0.45 and 0.85 VDD, and +100 mV and -100 mV at 0.45 VDD. Each case's right output
-* is the one that must rise: OUTP for a positive input, OUTN for a negative one.
+* 1 mV of each sign at VCM = 0.5, 0.45 and 0.85 VDD, and +100 mV and -100 mV at 0.45 VDD. Each case's right
+* output is the one that must rise: OUTP for a positive input, OUTN for a negative one.
+* A systematic offset favours one sign of 1 mV, so the other sign can be slow or wrong after idle.
 * Vectors are filled one element at a time, because compose read 0.1 as 0.
-let common_modes = vector(5)
+let common_modes = vector(8)
 let common_modes[0] = 0.5
-let common_modes[1] = 0.45
-let common_modes[2] = 0.85
+let common_modes[1] = 0.5
+let common_modes[2] = 0.45
 let common_modes[3] = 0.45
-let common_modes[4] = 0.45
-let inputs = vector(5)
+let common_modes[4] = 0.85
+let common_modes[5] = 0.85
+let common_modes[6] = 0.45
+let common_modes[7] = 0.45
+let inputs = vector(8)
 let inputs[0] = 1e-3
-let inputs[1] = 1e-3
+let inputs[1] = -1e-3
 let inputs[2] = 1e-3
-let inputs[3] = 0.1
-let inputs[4] = -0.1
-let times = vector(10)
+let inputs[3] = -1e-3
+let inputs[4] = 1e-3
+let inputs[5] = -1e-3
+let inputs[6] = 0.1
+let inputs[7] = -0.1
+let times = vector(16)
 let index = 0
-foreach case mid low high plus minus
+foreach case mid mid_negative low low_negative high high_negative plus minus
   let volts = common_modes[index]
   set common_mode = "$&volts"
   let volts = inputs[index]
@@ -104,17 +111,16 @@ foreach case mid low high plus minus
 end
 
 * FIGURES
-* The ratio is taken cycle by cycle and the greater printed, so that a slow first decision at high common
-* mode cannot hide a steady-cycle ratio above the limit.
-let times_mid = times[0,1]
-let times_low = times[2,3]
-let times_high = times[4,5]
-let times_plus = times[6,7]
-let times_minus = times[8,9]
-let valid_mid = times_mid[0] gt 0 and times_mid[1] gt 0
-let valid_low = times_low[0] gt 0 and times_low[1] gt 0
-let valid_high = times_high[0] gt 0 and times_high[1] gt 0
-let valid_sign = times_plus[0] gt 0 and times_plus[1] gt 0 and times_minus[0] gt 0 and times_minus[1] gt 0
+* Times of each common mode: +1 mV after idle and steady, then -1 mV the same. The ratio pairs low and high
+* by position, so both keep this order. A time of -1 marks a cycle without a valid decision.
+let times_mid = times[0,3]
+let times_low = times[4,7]
+let times_high = times[8,11]
+let times_sign = times[12,15]
+let valid_mid = vecmin(times_mid) gt 0
+let valid_low = vecmin(times_low) gt 0
+let valid_high = vecmin(times_high) gt 0
+let valid_sign = vecmin(times_sign) gt 0
 if valid_mid
   let tdec_ps = 1e12 * vecmax(times_mid)
   echo "tdec_ps = $&tdec_ps"
@@ -127,6 +133,8 @@ if valid_low and valid_sign
   let tdec_low_ps = 1e12 * vecmax(times_low)
   echo "tdec_low_ps = $&tdec_low_ps"
 end
+* The ratio is taken for each sign and cycle and the greatest printed, so that neither a slow first decision
+* at high common mode nor the faster sign can hide a ratio above the limit.
 if valid_low and valid_sign and valid_high
   let ratios = times_low / times_high
   let cm_ratio = vecmax(ratios)

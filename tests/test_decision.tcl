@@ -64,7 +64,18 @@ start broken_control_line [string map [list DECK $deck GOOD $good] {
     bench::run sky130 tt $folder/broken.sp [list $folder/strongarm_boosted.spice] $folder
 }]
 
-foreach scenario {steady_ratio idle_ratio other_output late_decision} {
+# Cells that the run log names as giving no valid decision, each as {cell cycle}
+proc voided {name} {
+    set found {}
+    foreach {-> cell cycle} [regexp -all -inline -line {^decision: cell (\w+) gave no valid decision in cycle (\d)$} [run_log $name]] {
+        lappend found [list $cell $cycle]
+    }
+    return $found
+}
+
+foreach scenario {steady_ratio idle_ratio other_output late_decision mid_negative_slower mid_positive_slower
+        ratio_negative_greater ratio_positive_greater negative_wrong_after_idle negative_wrong_in_steady_cycle
+        negative_silent negative_just_late negative_just_in_time negative_garbled} {
     start_fake $scenario
 }
 
@@ -85,6 +96,10 @@ test decision.swapped_inputs_give_no_tdec {
 }
 
 # BROKEN RUNS
+test decision.garbled_negative_delay_fails {
+    expect_error {ngspice*} {finish negative_garbled}
+}
+
 test decision.missing_dut_fails {
     expect_error {ngspice*} {finish missing_dut}
 }
@@ -121,6 +136,30 @@ test decision.cm_ratio_idle_cycle_greater {
     near $figures cm_ratio 4.0 0.01
 }
 
+# WORST SIGN
+# The fake cell answers -1 mV after its own delays, and each figure takes the worse sign.
+test decision.tdec_negative_sign_slower {
+    near [finish mid_negative_slower] tdec_ps 440 2
+}
+
+test decision.tdec_positive_sign_slower {
+    near [finish mid_positive_slower] tdec_ps 430 2
+}
+
+test decision.cm_ratio_negative_sign_greater {
+    set figures [finish ratio_negative_greater]
+    near $figures tdec_low_ps 900 2
+    near $figures tdec_high_ps 300 2
+    near $figures cm_ratio 3.6 0.01
+}
+
+test decision.cm_ratio_positive_sign_greater {
+    set figures [finish ratio_positive_greater]
+    near $figures tdec_low_ps 880 2
+    near $figures tdec_high_ps 300 2
+    near $figures cm_ratio 4.0 0.01
+}
+
 # WRONG-OUTPUT VOIDS
 test decision.other_output_crossing_voids_tdec {
     set figures [finish other_output]
@@ -137,6 +176,55 @@ test decision.late_decision_voids_tdec_high {
         expect {![dict exists $figures $name]} "$name is printed"
     }
     expect {[regexp -line {^decision: cell high gave no valid decision in cycle 0$} [run_log late_decision]]}
+    near $figures tdec_ps 300 2
+    near $figures tdec_low_ps 300 2
+}
+
+test decision.negative_wrong_after_idle_voids_tdec {
+    set figures [finish negative_wrong_after_idle]
+    expect {[voided negative_wrong_after_idle] eq {{mid_negative 0}}} "voided [voided negative_wrong_after_idle]"
+    expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
+    near $figures tdec_low_ps 300 2
+    near $figures tdec_high_ps 300 2
+    near $figures cm_ratio 1.0 0.01
+}
+
+test decision.negative_wrong_in_steady_cycle_voids_tdec_high {
+    set figures [finish negative_wrong_in_steady_cycle]
+    expect {[voided negative_wrong_in_steady_cycle] eq {{high_negative 1}}} "voided [voided negative_wrong_in_steady_cycle]"
+    foreach name {tdec_high_ps cm_ratio} {
+        expect {![dict exists $figures $name]} "$name is printed"
+    }
+    near $figures tdec_ps 300 2
+    near $figures tdec_low_ps 300 2
+}
+
+test decision.negative_without_decision_voids_tdec {
+    set figures [finish negative_silent]
+    expect {[voided negative_silent] eq {{mid_negative 0} {mid_negative 1}}} "voided [voided negative_silent]"
+    expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
+    near $figures tdec_low_ps 300 2
+    near $figures tdec_high_ps 300 2
+    near $figures cm_ratio 1.0 0.01
+}
+
+# HIGH PHASE OF -1 MV
+# The high phase ends 1.95 ns after CLK crosses VDD/2.
+test decision.negative_just_past_high_phase_voids_tdec_high {
+    set figures [finish negative_just_late]
+    expect {[voided negative_just_late] eq {{high_negative 0}}} "voided [voided negative_just_late]"
+    foreach name {tdec_high_ps cm_ratio} {
+        expect {![dict exists $figures $name]} "$name is printed"
+    }
+    near $figures tdec_ps 300 2
+    near $figures tdec_low_ps 300 2
+}
+
+test decision.negative_just_within_high_phase_counts {
+    set figures [finish negative_just_in_time]
+    expect {[voided negative_just_in_time] eq {}} "voided [voided negative_just_in_time]"
+    near $figures tdec_high_ps 1930 2
+    near $figures cm_ratio 1.0 0.01
     near $figures tdec_ps 300 2
     near $figures tdec_low_ps 300 2
 }
