@@ -6,7 +6,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `strongarm_
 
 | Bench | Figures | What the deck does |
 |---|---|---|
-| decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of five cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Three cases take 1 mV at VCM = 0.5, 0.45 and 0.85 VDD, two take +100 mV and −100 mV at 0.45 VDD. Each time is measured on the first edge after idle and on the sixth edge, from CLK at VDD/2 to the rising output at VDD/2, and the worse is printed. |
+| decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of eight cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Six cases take +1 mV and −1 mV at VCM = 0.5, 0.45 and 0.85 VDD (mid, mid_negative, low, low_negative, high, high_negative), two take +100 mV and −100 mV at 0.45 VDD (plus, minus). Each time is measured on the first edge after idle and on the sixth edge, from CLK at VDD/2 to the rising output at VDD/2, and the worst of both signs and both cycles is printed. |
 | energy | energy_fj, energy_clock_fj | 1 mV at VCM = VDD/2. The charge from VDD over the fourth period, times VDD. The clock figure is the charge into CLK over the high phase of that period, times VDD. |
 | offset | offset_mv | One cell at VCM = VDD/2 and 20 fF per output. Each trial starts from the operating point with CLK low and reads the first decision after idle, OUTP above OUTN 1.4 ns after the edge at 0.1 ns. The inputs ±150 mV are tried first, and then 10 halvings leave 0.29 mV, finer than the 0.5 mV that a twelfth of the 6 mV limit asks. The figure is the voltage in series with INP that the cell acts as if it had, so a cell that flips at −20 mV prints +20 mV. A cell that decides wrong at a bound prints a line starting with `offset:` and no value. |
 | leakage | leakage_na, leakage_high_na | The sum of the current magnitudes from VDD, CLK, INP and INN. With CLK low it is the operating point, inputs at VDD/2. With CLK high it is the average over the last 20 ns of a 200 ns hold after a 1 mV decision. |
@@ -15,12 +15,23 @@ Every bench starts from its DC operating point with CLK low and solves it at gmi
 
 Three settings make that operating point hold:
 - The decks set `itl1=1000` and run 100 steps of spice3 gmin stepping (`optran 1 100 1 100n 10u 0`), without which ngspice found no operating point for the extracted cell at ss_cold.
-- The decision deck runs one cell at a time. With five cells in one circuit ngspice found no operating point at ss_cold, though it found one for each cell alone.
+- The decision deck runs one cell at a time, once for each case. With five cells in one circuit ngspice found no operating point at ss_cold, though it found one for each cell alone.
 - ngspice's transient fallback, a 10 µs ramp, stays on only for a gate that floats, as under the fault boost_gate_open. Its ramp leaves the tail at 0.41 V where the DC point is 0.65 V on the extracted cell at ss_cold, so signoff notes every run that needed it, and `tests/test_decision_idle.tcl` fails when the first sizing needs it.
 
 Until commit 9879103 the decision bench held CLK low for 100 ns of simulated time and ran five cells to 124 ns. A run on the extracted cell took about 315 s and now takes about 45 s (`signoff sim signoff/sky130.toml decision --corner ss_cold`). On the schematic of the first sizing the two forms agree within 1.3 ps at tt and ss_cold (`benches/run.tcl`).
 
-The decision bench counts a decision only when the right output crosses VDD/2 within the high phase and the other output stays below VDD/2. A cycle that fails prints a line starting with `decision:` and voids the figures that rest on it. A wrong sign at ±100 mV voids tdec_low_ps and cm_ratio. cm_ratio is taken cycle by cycle, after idle and steady, and the greater is printed, so that a slow first decision at high common mode cannot hide a steady ratio over the limit.
+The decision bench counts a decision only when the right output crosses VDD/2 within the high phase and the other output stays below VDD/2. A cycle that fails prints a line starting with `decision:` and voids the figures that rest on it: a wrong or missing decision of either sign of 1 mV voids the figure of its common mode, and a wrong sign at ±100 mV voids tdec_low_ps and cm_ratio. cm_ratio is taken for each sign and each cycle, low over high of the same sign and cycle, and the greatest is printed, so that neither a slow first decision at high common mode nor the faster sign can hide a ratio over the limit.
+
+Until the −1 mV cases came in, the bench took 1 mV of one sign only, +1 mV, which the systematic offset of the extracted SKY130 cell favours. With both signs, `signoff sim signoff/sky130.toml decision` on the extracted cell of 65bc985 gives no valid decision for −1 mV on these edges:
+
+| Corner | Supply (V) | No valid decision | Figures printed |
+|---|---|---|---|
+| tt | 1.8 | low_negative and high_negative after idle | tdec_ps 647.28 |
+| tt | 1.62 | mid_negative and low_negative after idle | tdec_high_ps 774.97 |
+| ss_cold | 1.8 | mid_negative after idle; low_negative and high_negative after idle and steady | none |
+| ss_cold | 1.62 | the same as at 1.8 V | none |
+
+At tt and 1.8 V the −1 mV decision at mid common mode after idle takes 647 ps against 474 ps for +1 mV. The +1 mV and ±100 mV times are those of the deck with five cases. One ngspice run of the eight cases on the extracted cell at ss_cold takes 15.6 CPU-s against 9.8 CPU-s for five cases, and the whole `signoff sim signoff/sky130.toml decision --corner ss_cold`, with its extraction and its two runs, 34.7 CPU-s against 22.0 CPU-s.
 
 ## Solver and offset search
 
