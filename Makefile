@@ -136,18 +136,12 @@ budgets: $(LAYOUT_SOURCES)
 	tclsh sizer/budgets.tcl check $(SKY130_SIZES) $(BUDGETS_FOLDER)/nodes.tsv --open signoff/budgets_open
 
 # SYSTEMATIC OFFSET
-# The offset bench without mismatch on the cell that make budgets extracts and on its mirror image, extracted the same
-# way, at tt, ss_cold and ff_hot. signoff's rc extraction of the mirror image gives other resistor networks, so the
-# gate holds the mean of the two orientations (sizer/systematic.tcl, section MIRROR IMAGE).
+# The offset bench without mismatch on the cell that make budgets extracts, at tt, ss_cold and ff_hot. The gate holds
+# that drawn cell's own offset.
 .PHONY: systematic
-MIRRORED_FOLDER := build/budgets/mirrored
 
 systematic: budgets
-	rm -rf $(MIRRORED_FOLDER)
-	mkdir -p $(MIRRORED_FOLDER)
-	$(PYTHON_EXE) layout/mirror_gds.py $(BUDGETS_FOLDER)/strongarm_boosted.gds $(MIRRORED_FOLDER)/strongarm_boosted.gds
-	tclsh sizer/wiring.tcl measure $(SKY130_SIZES) $(MIRRORED_FOLDER) > /dev/null
-	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice $(MIRRORED_FOLDER)/extracted.spice build/systematic
+	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice build/systematic
 
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md, and for SG13G2
@@ -223,8 +217,8 @@ unit: tables
 	tclsh tests/run.tcl
 
 # The unit tests and the sizing run side by side, because on two cores each fills the core that the other's
-# single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets, the systematic offset and
-# signoff all write build/extracted/, so budgets and signoff come after. make systematic runs make budgets first.
+# single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets and signoff all write
+# build/extracted/, so budgets and signoff come after. make systematic runs make budgets first.
 test: tables
 	$(MAKE) --no-print-directory -j2 -Otarget unit sized
 	$(MAKE) --no-print-directory systematic

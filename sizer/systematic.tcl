@@ -10,7 +10,7 @@ namespace eval systematic {
     variable deck [file join $sizes::root benches offset.sp]
     # The offset is signed, so the limit holds its magnitude (finding P3 of the design review)
     variable limit_mv 1.0
-    # One ngspice run for each corner and netlist at once
+    # One ngspice run for each corner at once
     variable parallel_runs 3
     # The gate runs the bench's search on to 14 halvings, 18 uV, where the bench stops at 0.29 mV for its Monte
     # Carlo, because a resolution a third of the limit would leave figures near 1.0 mV undecided
@@ -161,38 +161,26 @@ proc systematic::worst {rows} {
 }
 
 # A row fails where it has no value or its magnitude exceeds the limit; exactly the limit passes. Rows are
-# {corner value message}, or {corner value message drawn mirrored} with the figures of the two orientations whose
-# mean the value is. Returns {failing text}.
-proc systematic::report {netlists rows} {
+# {corner value message}. Returns {failing text}.
+proc systematic::report {netlist rows} {
     variable deck
     variable halvings
     variable limit_mv
     if {![llength $rows]} {
         error "no corner to judge"
     }
-    set lines {}
-    foreach netlist $netlists name {netlist mirrored} {
-        if {$netlist ne ""} { lappend lines "$name [file normalize $netlist]" }
-    }
-    lappend lines "deck [file normalize $deck] searched to $halvings halvings, mismatch off" \
-        [format "%-8s %10s %10s %10s  %s" corner drawn_mV mirror_mV offset_mV verdict]
+    set lines [list "netlist [file normalize $netlist]" \
+        "deck [file normalize $deck] searched to $halvings halvings, mismatch off" \
+        [format "%-8s %10s  %s" corner offset_mV verdict]]
     set failing 0
     foreach row $rows {
-        lassign $row corner value message drawn mirrored
-        if {[llength $row] ni {3 5} || ($value eq "") == ($message eq "")} {
-            error "row [list $row] is not {corner value message ?drawn mirrored?} with a value or a message"
-        }
-        set sides {}
-        foreach figure [list $drawn $mirrored] {
-            if {[string is double -strict $figure]} {
-                lappend sides [format %+.3f $figure]
-            } else {
-                lappend sides -
-            }
+        lassign $row corner value message
+        if {[llength $row] != 3 || ($value eq "") == ($message eq "")} {
+            error "row [list $row] is not {corner value message} with a value or a message"
         }
         if {$value eq ""} {
             incr failing
-            lappend lines [format "%-8s %10s %10s %10s  %s" $corner {*}$sides none "fails: $message"]
+            lappend lines [format "%-8s %10s  %s" $corner none "fails: $message"]
             continue
         }
         if {![string is double -strict $value]} {
@@ -203,7 +191,7 @@ proc systematic::report {netlists rows} {
             incr failing
             set verdict "over $limit_mv mV in magnitude"
         }
-        lappend lines [format "%-8s %10s %10s %+10.3f  %s" $corner {*}$sides $value $verdict]
+        lappend lines [format "%-8s %+10.3f  %s" $corner $value $verdict]
     }
     set worst [worst $rows]
     set summary "$failing of [llength $rows] corners failing"
@@ -215,68 +203,24 @@ proc systematic::report {netlists rows} {
     return [list $failing [join $lines \n]]
 }
 
-# MIRROR IMAGE
-# signoff's rc extraction of the mirror image of a cell gives other resistor networks than that of the cell, and
-# on the symmetric SKY130 cell the two offsets differ by up to 1.3 mV while every wiring capacitance agrees to
-# 0.1 aF. So the gate holds the mean of the two orientations, and prints both.
-# Rows {corner mean message drawn mirrored} from two lists of rows {corner value message} in the same order
-proc systematic::combine {drawn_rows mirrored_rows} {
-    if {[llength $drawn_rows] != [llength $mirrored_rows]} {
-        error "[llength $drawn_rows] corners of the drawn cell against [llength $mirrored_rows] of its mirror image"
-    }
-    set rows {}
-    foreach drawn $drawn_rows mirrored $mirrored_rows {
-        lassign $drawn corner value message
-        lassign $mirrored other other_value other_message
-        if {$corner ne $other} {
-            error "corner $corner of the drawn cell against $other of its mirror image"
-        }
-        if {$value eq "" || $other_value eq ""} {
-            set reasons [lsearch -all -inline -not -exact [list $message $other_message] ""]
-            lappend rows [list $corner "" [join $reasons {; }] $value $other_value]
-        } else {
-            lappend rows [list $corner [expr {($value + $other_value) / 2.0}] "" $value $other_value]
-        }
-    }
-    return $rows
-}
-
-# The three corners of a netlist, and of its mirror image where given, each in folder/LABEL; returns
-# {failing text}
-proc systematic::run {netlist mirrored folder} {
+# The three corners of a netlist, each in folder/CORNER; returns {failing text}
+proc systematic::run {netlist folder} {
     variable corners
-    set netlists [lsearch -all -inline -not -exact [list $netlist $mirrored] ""]
-    foreach path $netlists {
-        if {![file readable $path]} {
-            error "netlist $path: not found"
-        }
+    if {![file readable $netlist]} {
+        error "netlist $netlist: not found"
     }
-    set jobs [lmap corner $corners {list $corner $netlist $corner}]
-    if {$mirrored ne ""} {
-        lappend jobs {*}[lmap corner $corners {list mirrored_$corner $mirrored $corner}]
-    }
-    set rows [simulate $jobs $folder]
-    if {$mirrored ne ""} {
-        set count [llength $corners]
-        set mirrored_rows [lmap row [lrange $rows $count end] {lset row 0 [string range [lindex $row 0] 9 end]}]
-        set rows [combine [lrange $rows 0 [expr {$count - 1}]] $mirrored_rows]
-    }
-    return [report $netlists $rows]
+    set rows [simulate [lmap corner $corners {list $corner $netlist $corner}] $folder]
+    return [report $netlist $rows]
 }
 
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] ne "run" || [llength $argv] ni {3 4}} {
-        puts stderr "usage: systematic.tcl run NETLIST ?MIRRORED_NETLIST? FOLDER"
+    if {[lindex $argv 0] ne "run" || [llength $argv] != 3} {
+        puts stderr "usage: systematic.tcl run NETLIST FOLDER"
         exit 2
     }
-    if {[llength $argv] == 3} {
-        lassign $argv -> netlist folder
-        set mirrored ""
-    } else {
-        lassign $argv -> netlist mirrored folder
-    }
-    if {[catch {systematic::run $netlist $mirrored $folder} result]} {
+    lassign $argv -> netlist folder
+    if {[catch {systematic::run $netlist $folder} result]} {
         puts stderr "systematic.tcl: $result"
         exit 1
     }

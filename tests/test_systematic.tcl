@@ -15,7 +15,7 @@ proc rows {tt ss_cold ff_hot} {
 }
 
 proc failing {rows} {
-    return [lindex [systematic::report [list net.spice] $rows] 0]
+    return [lindex [systematic::report net.spice $rows] 0]
 }
 
 # The command line in a pipe, so that two run at once; finish gives its exit status and output
@@ -40,7 +40,7 @@ proc finish {name} {
 
 # Signed offset that the command printed for a corner
 proc printed {output corner} {
-    if {![regexp -line "^$corner +\\S+ +\\S+ +(\[-+\]\[0-9.\]+) " $output -> value]} {
+    if {![regexp -line "^$corner +(\[-+\]\[0-9.\]+) " $output -> value]} {
         error "no figure of $corner in: $output"
     }
     return $value
@@ -69,8 +69,6 @@ foreach line [split [read_file $schematic] \n] {
 write_file $shifted [join $lines \n]
 start schematic run $schematic $scratch/schematic
 start shifted run $shifted $scratch/threshold_inp_2mv
-# The shifted copy as the mirror image of the schematic, so that the mean lies 1 mV below the schematic's
-start both run $schematic $shifted $scratch/both
 
 # GATE
 test systematic.just_past_limit_fails {
@@ -95,15 +93,15 @@ test systematic.exactly_limit_passes {
 }
 
 test systematic.large_value_first_decides {
-    lassign [systematic::report [list net.spice] [rows 1.1 0.2 -0.3]] count text
+    lassign [systematic::report net.spice [rows 1.1 0.2 -0.3]] count text
     expect {$count == 1} $text
     expect {[regexp -line {^1 of 3 corners failing, the greatest magnitude 1.100 mV at tt, against 1.0 mV$} $text]} $text
 }
 
 test systematic.large_value_last_decides {
-    lassign [systematic::report [list net.spice] [rows -0.3 0.2 -1.1]] count text
+    lassign [systematic::report net.spice [rows -0.3 0.2 -1.1]] count text
     expect {$count == 1} $text
-    expect {[regexp -line {^ff_hot +- +- +-1.100  over 1.0 mV in magnitude$} $text]} $text
+    expect {[regexp -line {^ff_hot +-1.100  over 1.0 mV in magnitude$} $text]} $text
     expect {[regexp -line {^1 of 3 corners failing, the greatest magnitude 1.100 mV at ff_hot, against 1.0 mV$} $text]} $text
 }
 
@@ -116,16 +114,16 @@ test systematic.worst_is_greatest_magnitude {
 
 test systematic.corner_without_value_fails {
     set rows [list {tt 0.1 ""} {ss_cold "" "no log here"} {ff_hot -0.2 ""}]
-    lassign [systematic::report [list net.spice] $rows] count text
+    lassign [systematic::report net.spice $rows] count text
     expect {$count == 1} $text
-    expect {[regexp -line {^ss_cold +- +- +none  fails: no log here$} $text]} $text
+    expect {[regexp -line {^ss_cold +none  fails: no log here$} $text]} $text
 }
 
 test systematic.report_names_netlist_and_deck {
-    set text [lindex [systematic::report [list net.spice] [rows 0.0 0.0 0.0]] 1]
+    set text [lindex [systematic::report net.spice [rows 0.0 0.0 0.0]] 1]
     expect {[regexp -line "^netlist [file normalize net.spice]\$" $text]} $text
     expect {[regexp -line "^deck [file normalize benches/offset.sp] searched to 14 halvings, mismatch off\$" $text]} $text
-    expect {![regexp -line "^mirrored" $text]} $text
+    expect {[regexp -line {^corner +offset_mV  verdict$} $text]} $text
 }
 
 # LOGS
@@ -181,43 +179,6 @@ test systematic.finer_deck_searches_on {
     expect_error {*no line that gives the search's halvings} {systematic::finer_deck $scratch/no_loop.sp $scratch/finer 14}
 }
 
-# MIRROR IMAGE
-test systematic.mean_of_both_orientations {
-    set rows [systematic::combine [rows 1.5 0.2 -0.4] [rows 0.3 -0.2 -1.8]]
-    expect {[lindex $rows 0 1] == 0.9 && [lindex $rows 0 3] == 1.5 && [lindex $rows 0 4] == 0.3} $rows
-    expect {[failing $rows] == 1} "the mean of -0.4 and -1.8 mV at ff_hot passes"
-    expect {[failing [systematic::combine [rows 0.3 -0.2 -1.8] [rows 1.5 0.2 -0.4]]] == 1}
-}
-
-test systematic.mean_just_past_limit_fails {
-    expect {[failing [systematic::combine [rows 1.2 0.0 0.0] [rows 0.82 0.0 0.0]]] == 1}
-    expect {[failing [systematic::combine [rows 1.2 0.0 0.0] [rows 0.78 0.0 0.0]]] == 0}
-}
-
-test systematic.orientation_without_value_fails {
-    set rows [systematic::combine [rows 0.1 0.1 0.1] [list {tt "" "no offset_mv line"} {ss_cold 0.1 ""} {ff_hot 0.1 ""}]]
-    expect {[lindex $rows 0 1] eq "" && [lindex $rows 0 2] eq "no offset_mv line"} $rows
-    expect {[failing $rows] == 1}
-}
-
-test systematic.orientations_of_other_corners_fail {
-    expect_error {*corner tt of the drawn cell against ss_cold*} {
-        systematic::combine [rows 0.1 0.1 0.1] [list {ss_cold 0.1 ""} {tt 0.1 ""} {ff_hot 0.1 ""}]
-    }
-    expect_error {*3 corners of the drawn cell against 1*} {systematic::combine [rows 0.1 0.1 0.1] [list {tt 0.1 ""}]}
-}
-
-test systematic.run_prints_both_orientations {
-    lassign [finish both] status output
-    lassign [finish schematic] - alone
-    lassign [finish shifted] - shifted_output
-    expect {[regexp -line {^mirrored .*threshold_inp_2mv.spice$} $output]} $output
-    foreach corner $systematic::corners {
-        set mean [expr {([printed $alone $corner] + [printed $shifted_output $corner]) / 2.0}]
-        expect {abs([printed $output $corner] - $mean) < 0.0015} "at $corner [printed $output $corner] mV, expected $mean"
-    }
-}
-
 # COMMAND LINE
 test systematic.missing_netlist_fails {
     set rows [systematic::simulate [list [list tt $scratch/none.spice tt]] $scratch/missing]
@@ -226,9 +187,17 @@ test systematic.missing_netlist_fails {
     expect {$status && [string match "systematic.tcl: netlist *none.spice: not found*" $output]} $output
 }
 
+# The command takes one netlist, so a second stops at the usage before any run
+test systematic.command_with_two_netlists_fails {
+    set status [catch {exec tclsh sizer/systematic.tcl run $schematic $shifted $scratch/two_netlists 2>@1} output]
+    expect {$status && [lindex $::errorCode 2] == 2} "exit status [lindex $::errorCode 2]: $output"
+    expect {[string match "usage: systematic.tcl run NETLIST FOLDER*" $output]} $output
+    expect {![file exists $scratch/two_netlists]}
+}
+
 test systematic.netlist_inside_folder_fails {
     write_file $scratch/inside/strongarm_boosted.spice [read_file $schematic]
-    expect_error {*lies inside the run folder*} {systematic::run $scratch/inside/strongarm_boosted.spice "" $scratch/inside}
+    expect_error {*lies inside the run folder*} {systematic::run $scratch/inside/strongarm_boosted.spice $scratch/inside}
     expect {[file exists $scratch/inside/strongarm_boosted.spice]}
 }
 
