@@ -141,7 +141,7 @@ budgets: $(LAYOUT_SOURCES)
 .PHONY: systematic
 
 systematic: budgets
-	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice build/systematic
+	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice build/systematic --open signoff/budgets_open
 
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md, and for SG13G2

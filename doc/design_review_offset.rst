@@ -61,15 +61,15 @@ give the review's numbers.
        is signed, so a redraw that moved the imbalance to the other side
        would pass, and signoff's offset_sigma, taken about the mean, never
        sees it.
-     - ``make systematic`` holds the magnitude. It runs the offset bench
-       without mismatch, searched to 18 uV, on the cell that
-       ``make budgets`` extracts and on its mirror image, and holds the
-       mean of the two, because signoff's rc extraction of the mirror
-       image gives other resistor networks and offsets up to 1.6 mV apart
-       on the same geometry.
+     - ``make systematic`` holds the magnitude of the drawn cell's own
+       offset. It runs the offset bench without mismatch, searched to
+       18 uV, on the cell that ``make budgets`` extracts. A corner that
+       ``signoff/budgets_open`` lists may exceed the limit and fails once
+       it meets it.
      - tests/test_systematic.tcl: +1.1 and -1.1 mV fail, +0.9 and -0.9 mV
-       pass, a mean just past the limit fails, and a planted 2 mV gate
-       shift on the schematic moves the figure by -2 mV.
+       pass, an open corner passes over the limit and fails under it, and
+       a planted 2 mV gate shift on the schematic moves the figure by
+       -2 mV.
      - yes
    * - P4
      - medium
@@ -102,3 +102,9 @@ give the review's numbers.
        by one character fail with the row off the list and pass with it
        listed. ``signoff run`` reads the pending list on every run.
      - yes
+   * - Issue 30
+     - high
+     - The bench took +1 mV only, which the extracted cell's offset favours.
+     - Both signs, worse taken; gate on the drawn cell.
+     - tests/test_decision.tcl, tests/test_systematic.tcl.
+     - partly. −1 mV still fails.

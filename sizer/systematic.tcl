@@ -160,9 +160,11 @@ proc systematic::worst {rows} {
     return $best
 }
 
-# A row fails where it has no value or its magnitude exceeds the limit; exactly the limit passes. Rows are
-# {corner value message}. Returns {failing text}.
-proc systematic::report {netlist rows} {
+# A row fails where it has no value or its magnitude exceeds the limit; exactly the limit passes. A corner of
+# open may exceed the limit, and fails once it meets it, until its row goes. Rows are {corner value message}.
+# Returns {failing text}.
+proc systematic::report {netlist rows {open {}}} {
+    variable kit
     variable deck
     variable halvings
     variable limit_mv
@@ -186,10 +188,16 @@ proc systematic::report {netlist rows} {
         if {![string is double -strict $value]} {
             error "corner $corner: offset '$value' is not a number"
         }
+        set listed [expr {$corner in $open}]
         set verdict ok
-        if {abs($value) > $limit_mv} {
+        if {abs($value) > $limit_mv && $listed} {
+            set verdict "over $limit_mv mV in magnitude, open"
+        } elseif {abs($value) > $limit_mv} {
             incr failing
             set verdict "over $limit_mv mV in magnitude"
+        } elseif {$listed} {
+            incr failing
+            set verdict "ok, but listed open: remove the row systematic:$kit:$corner"
         }
         lappend lines [format "%-8s %+10.3f  %s" $corner $value $verdict]
     }
@@ -203,24 +211,58 @@ proc systematic::report {netlist rows} {
     return [list $failing [join $lines \n]]
 }
 
-# The three corners of a netlist, each in folder/CORNER; returns {failing text}
-proc systematic::run {netlist folder} {
+# OPEN CORNERS
+# Corners still open, from rows 'systematic:KIT:CORNER reason' of a list; comments and rows of another kind or kit
+# are read past, and a row that names no corner of the gate fails
+proc systematic::open_list {path} {
+    variable kit
+    variable corners
+    if {![file readable $path]} {
+        error "list of open figures $path: not found"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {![string match "systematic:*" $line]} continue
+        if {![regexp {^systematic:([^:\s]+):([^:\s]+)\s+\S} $line -> row_kit corner]} {
+            error "list of open figures $path: '$line' is not 'systematic:KIT:CORNER reason'"
+        }
+        if {$row_kit ne $kit} continue
+        if {$corner ni $corners} {
+            error "list of open figures $path: systematic:$row_kit:$corner names no corner of the gate ([join $corners {, }])"
+        }
+        lappend result $corner
+    }
+    return $result
+}
+
+# The three corners of a netlist, each in folder/CORNER, against the open corners of a list where given; returns
+# {failing text}
+proc systematic::run {netlist folder {open_path ""}} {
     variable corners
     if {![file readable $netlist]} {
         error "netlist $netlist: not found"
     }
+    set open [expr {$open_path eq "" ? {} : [open_list $open_path]}]
     set rows [simulate [lmap corner $corners {list $corner $netlist $corner}] $folder]
-    return [report $netlist $rows]
+    return [report $netlist $rows $open]
 }
 
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set open_path ""
+    if {[llength $argv] == 5 && [lindex $argv 3] eq "--open"} {
+        set open_path [lindex $argv 4]
+        set argv [lrange $argv 0 2]
+    }
     if {[lindex $argv 0] ne "run" || [llength $argv] != 3} {
-        puts stderr "usage: systematic.tcl run NETLIST FOLDER"
+        puts stderr "usage: systematic.tcl run NETLIST FOLDER ?--open FILE?"
         exit 2
     }
     lassign $argv -> netlist folder
-    if {[catch {systematic::run $netlist $folder} result]} {
+    if {[catch {systematic::run $netlist $folder $open_path} result]} {
         puts stderr "systematic.tcl: $result"
         exit 1
     }

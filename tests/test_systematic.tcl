@@ -126,6 +126,47 @@ test systematic.report_names_netlist_and_deck {
     expect {[regexp -line {^corner +offset_mV  verdict$} $text]} $text
 }
 
+# OPEN CORNERS
+# An open corner over the limit passes and one that meets it fails, so that its row goes once the cell meets it
+test systematic.open_corner_over_limit_passes {
+    lassign [systematic::report net.spice [rows 0.2 1.6 -0.3] {ss_cold}] count text
+    expect {$count == 0} $text
+    expect {[regexp -line {^ss_cold +\+1.600  over 1.0 mV in magnitude, open$} $text]} $text
+}
+
+test systematic.open_corner_met_fails {
+    lassign [systematic::report net.spice [rows 0.2 0.9 -0.3] {ss_cold}] count text
+    expect {$count == 1} $text
+    expect {[regexp -line {^ss_cold +\+0.900  ok, but listed open: remove the row systematic:sky130:ss_cold$} $text]} $text
+}
+
+test systematic.open_corner_leaves_others_gated {
+    expect {[failing [rows 1.1 1.6 0.0]] == 2}
+    lassign [systematic::report net.spice [rows 1.1 1.6 0.0] {ss_cold}] count text
+    expect {$count == 1} $text
+}
+
+test systematic.open_corner_without_value_fails {
+    lassign [systematic::report net.spice [list {tt 0.1 ""} {ss_cold "" "no log here"} {ff_hot 0.0 ""}] {ss_cold}] count text
+    expect {$count == 1} $text
+}
+
+test systematic.open_list_reads_its_kit {
+    expect {[systematic::open_list $cases/open_ss_cold.txt] eq {ss_cold}}
+}
+
+test systematic.open_list_garbled_fails {
+    expect_error {*is not 'systematic:KIT:CORNER reason'*} {systematic::open_list $cases/open_garbled.txt}
+}
+
+test systematic.open_list_unknown_corner_fails {
+    expect_error {*systematic:sky130:ss_hot names no corner of the gate*} {systematic::open_list $cases/open_unknown_corner.txt}
+}
+
+test systematic.open_list_missing_fails {
+    expect_error {*list of open figures*not found*} {systematic::open_list $cases/none.txt}
+}
+
 # LOGS
 test systematic.log_within_reads {
     expect {[systematic::read_offset $cases/within.txt $search] == -0.439453}
@@ -191,7 +232,7 @@ test systematic.missing_netlist_fails {
 test systematic.command_with_two_netlists_fails {
     set status [catch {exec tclsh sizer/systematic.tcl run $schematic $shifted $scratch/two_netlists 2>@1} output]
     expect {$status && [lindex $::errorCode 2] == 2} "exit status [lindex $::errorCode 2]: $output"
-    expect {[string match "usage: systematic.tcl run NETLIST FOLDER*" $output]} $output
+    expect {[string match "usage: systematic.tcl run NETLIST FOLDER ?--open FILE?*" $output]} $output
     expect {![file exists $scratch/two_netlists]}
 }
 

@@ -22,16 +22,7 @@ Until commit 9879103 the decision bench held CLK low for 100 ns of simulated tim
 
 The decision bench counts a decision only when the right output crosses VDD/2 within the high phase and the other output stays below VDD/2. A cycle that fails prints a line starting with `decision:` and voids the figures that rest on it: a wrong or missing decision of either sign of 1 mV voids the figure of its common mode, and a wrong sign at ±100 mV voids tdec_low_ps and cm_ratio. cm_ratio is taken for each sign and each cycle, low over high of the same sign and cycle, and the greatest is printed, so that neither a slow first decision at high common mode nor the faster sign can hide a ratio over the limit.
 
-Until the −1 mV cases came in, the bench took 1 mV of one sign only, +1 mV, which the systematic offset of the extracted SKY130 cell favours. With both signs, `signoff sim signoff/sky130.toml decision` on the extracted cell of 65bc985 gives no valid decision for −1 mV on these edges:
-
-| Corner | Supply (V) | No valid decision | Figures printed |
-|---|---|---|---|
-| tt | 1.8 | low_negative and high_negative after idle | tdec_ps 647.28 |
-| tt | 1.62 | mid_negative and low_negative after idle | tdec_high_ps 774.97 |
-| ss_cold | 1.8 | mid_negative after idle; low_negative and high_negative after idle and steady | none |
-| ss_cold | 1.62 | the same as at 1.8 V | none |
-
-At tt and 1.8 V the −1 mV decision at mid common mode after idle takes 647 ps against 474 ps for +1 mV. The +1 mV and ±100 mV times are those of the deck with five cases. One ngspice run of the eight cases on the extracted cell at ss_cold takes 15.6 CPU-s against 9.8 CPU-s for five cases, and the whole `signoff sim signoff/sky130.toml decision --corner ss_cold`, with its extraction and its two runs, 34.7 CPU-s against 22.0 CPU-s.
+One ngspice run of the eight cases on the extracted cell at ss_cold takes 15.6 CPU-s, and the whole `signoff sim signoff/sky130.toml decision --corner ss_cold`, with its extraction and its two runs, 34.7 CPU-s (both on c6dbc3f).
 
 ## Solver and offset search
 

@@ -61,15 +61,22 @@ The block of cabde2b left the cell 16.4 mV of offset with mismatch off, from une
 
 - In each twist of a channel the two nets span four tracks. Each net has one half on the lowest track and one on the top track, and the two cross on the two tracks between, on metal3 jogs that are each other's mirror image. Each carries the same length on metal2 and metal3 and the same count of via2.
 - The latch gates cross the same way on two levels between the NMOS and PMOS gate levels, on metal1 jogs, and each node runs at the NMOS gate level as far in as its twin's run at the PMOS gate level.
-- `make systematic` runs the offset bench without mismatch on the extracted cell and on its mirror image. signoff's rc extraction of the mirror image gives other resistor networks, so the two orientations differ by up to 1.6 mV on the same geometry, with every wiring capacitance equal. The gate holds their mean.
 
-| Corner | Drawn (mV) | Mirror image (mV) | Mean (mV) |
-|---|---|---|---|
-| tt | +0.980 | +0.302 | +0.641 |
-| ss_cold | +1.675 | +0.082 | +0.879 |
-| ff_hot | +0.870 | +0.229 | +0.549 |
+`make systematic` runs the offset bench without mismatch on the extracted drawn cell and holds its own offset to 1.0 mV in magnitude. On the cell of 6aa6b77, which is unchanged since, it gives these figures.
 
-The figures come from `make systematic` on 6aa6b77. The balanced block costs wiring and speed. LP and LN carry 3.95 fF against 3 fF, held open in `signoff/budgets_open`, and at the energy bench's 1 mV the cell regenerates without an offset to help it. At 20 mV the written sizes of 5a9e9c0 took 281 fJ at ff_hot on the symmetric cell and 305 fJ at 1 mV. The engine's grid took back two units of six tail fingers, which gave 295 fJ.
+| Corner | Offset (mV) |
+|---|---|
+| tt | +0.980 |
+| ss_cold | +1.675 |
+| ff_hot | +0.870 |
+
+The ss_cold corner is held open in `signoff/budgets_open`. The offset favours +1 mV, and −1 mV is decided wrong after idle at the corners and common modes that `signoff/pending` lists under decision_time and cm_ratio.
+
+Under signoff's rc extraction the offset comes from two places.
+- The crossing windows are not mirror images of themselves. The latch crossing also faces the twist of channel 3 through the gap between the latch NMOS devices at the axis, so LP's crossing level couples to DN's more than LN's does to DP's.
+- The extraction puts each net's coupling in four equal parts on four of the net's nodes. For LP and LN three of them are each other's mirror images, and the fourth is not. LP's lies on the gate of its inverter's PMOS and LN's on a gate of the left latch PMOS, each behind its gate contact. The mirror image of the cell therefore extracts to another offset, and the gate holds the drawn cell.
+
+The balanced block costs wiring and speed. LP and LN carry 3.95 fF against 3 fF, held open in `signoff/budgets_open`. The energy row's 295 fJ at ff_hot is measured at +1 mV, the sign that the offset favours.
 
 ## Checks
 
