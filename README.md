@@ -2,6 +2,8 @@
 
 jurlatchsizer sizes comparators and gain stages for SKY130 at 1.8 V and SG13G2 at 1.2 V, and hands each block to sign-off. Its first block is the gm-boosted StrongARM comparator `strongarm_boosted`, after the comparator of "A 28 nm 2 GS/s 5-b Single-channel SAR ADC with gm-boosted StrongARM Comparator", Section III. The second is a power-gated VGA.
 
+Every figure of the comparator is measured with CLK from an ideal pulse of 50 ps edges at a 4 ns period and 50 % duty, inputs from ideal sources and 20 fF on each output. CLK must stay low for at least 2 ns before each comparison, because a shorter reset phase can leave the previous decision on the latch. The input common mode must lie between 0.45 and 0.85 VDD, and well below that range the cell gives no decision.
+
 ## Set-up
 
 Two commands do all of it on a fresh machine, from the project's root.

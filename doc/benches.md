@@ -26,7 +26,7 @@ One ngspice run of the eight cases on the extracted cell at ss_cold takes 15.6 C
 
 ## Solver and offset search
 
-Every deck sets `.option klu`. KLU factors the extracted SKY130 cell's 702 equations in a third of the time of ngspice's default sparse solver, on the same time steps, and the figures agree within 1 %. We ran each bench once with each solver through `signoff sim signoff/sky130.toml BENCH --corner CORNER` on the extracted cell of commit 7dc7c1f, beside the engine's sizing on other cores.
+Every deck sets `.option klu`. KLU factors the extracted SKY130 cell's 702 equations in a third of the time of ngspice's default sparse solver, on the same time steps, and the figures agree within 1 %. We ran each bench once with each solver through `signoff sim signoff/sky130.toml BENCH --corner CORNER` on the extracted cell of commit 7dc7c1f, beside the engine's sizing on other cores. Decision times here are of +1 mV, the decision bench's only sign before c6dbc3f.
 
 | Bench | Corner | Figure | Default solver | KLU | CPU-s, default | CPU-s, KLU |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Planted faults
 
-Each fault of the plan is a patch in `tests/faults/` and a `[[fault]]` entry of `signoff/sky130.toml`, which `signoff run` plants in a copy of the project. Before each entry was added, the fault's row was run on the schematic at every corner with the plain ngspice path, as finding R7 of the plan's review asks. A fault that moves its row less than the margin stays on the pending list with these numbers. The design is not made weaker to catch it.
+Each fault of the plan is a patch in `tests/faults/` and a `[[fault]]` entry of `signoff/sky130.toml`, which `signoff run` plants in a copy of the project. Before each entry was added, the fault's row was run on the schematic at every corner with the plain ngspice path, as finding R7 of the plan's review asks. A fault that moves its row less than the margin stays on the pending list with these numbers. The design is not made weaker to catch it. Decision times here are of +1 mV, the decision bench's only sign before c6dbc3f.
 
 ## Schematic probe
 
@@ -58,6 +58,8 @@ Since commit 95712a2 the committed cell is the one that `make size` writes, and 
 | tail_quarter | tdec_ps | ss_hot | 662 | 688 | 700 |
 | tail_quarter_cm_ratio | cm_ratio | ss_hot | 1.18 | 1.15 | 2.5 |
 | boost_min_width | cm_ratio | ss_cold | 1.18 | 1.28 | 2.5 |
+
+On the cell of 6aa6b77 with the decision bench of c6dbc3f, spec:decision_time and spec:cm_ratio fail without a fault, because the cell decides −1 mV wrong after idle. signoff then judges none of the five entries on those rows (tail_quarter, tail_quarter_cm_ratio, boost_min_width, boost_gate_open_decision_time and boost_gate_open_cm_ratio), and `signoff/pending` lists them until the rows are met.
 
 `make size` runs the two sizes-level faults on the schematic of the written design at every corner and prints the shifts in its report. On 95712a2 the quartered tail moved tdec_ps from 371 to 411 ps at ss_cold, and the boost at one finger of minimum width moved cm_ratio from 1.12 to 1.16 at ss_cold.
 

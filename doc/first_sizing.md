@@ -29,7 +29,7 @@ We expect the offset row to be missed. The boost devices carry most of the curre
 
 ## Variants
 
-Each variant changes the sizes of variant S6 as listed. S6 is the first sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept. The energy came from a scratch deck that integrated the seventh period after 100 ns of idle, before `benches/energy.sp` existed. On S6 the two agree within 0.1 fJ.
+Each variant changes the sizes of variant S6 as listed. S6 is the first sizing with the latch devices at 0.5 um fingers. The sign check is the one of the decision bench, ±100 mV at VCM = 0.45 VDD on the first edge after idle and on a steady edge. We ran each with `benches/run.tcl` on the schematic, on the working tree before the first commit. The variant sizes files were not kept. The energy came from a scratch deck that integrated the seventh period after 100 ns of idle, before `benches/energy.sp` existed. On S6 the two agree within 0.1 fJ. Decision times here are of +1 mV, the decision bench's only sign before c6dbc3f.
 
 | Variant | Change against S6 | Sign check ss_cold, 1.8 V | Sign check ss_cold, 1.62 V | tdec_ps ss_cold | energy_fj ff_hot |
 |---|---|---|---|---|---|

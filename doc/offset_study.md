@@ -15,7 +15,7 @@ On the compact latch block (the note "Latch floorplan of the SKY130 comparator")
 
 ## Attempts
 
-Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator of the commit in its row, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples.
+Each attempt is a sizes file under `design/sky130/attempts/`, drawn by the layout generator of the commit in its row, extracted, and judged by `signoff run` with the figures below. The written design is the committed `design/sky130/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples. Decision times here are of +1 mV, the decision bench's only sign before c6dbc3f.
 
 | Attempt | Commit | Corner | tdec_ps | cm_ratio | energy_fj | leakage_na |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ On the schematic the written design meets decision_time, cm_ratio, energy and le
 
 ## Attempts
 
-Each attempt is a sizes file under `design/sg13g2/attempts/`, judged on the schematic by `signoff run` with its sizes copied over `design/sg13g2/strongarm_boosted.sizes.tcl`, with the figures below. The written design is the committed `design/sg13g2/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples. Signoff gave the first attempt no offset at ss_cold, a stretch row, because 2 of its 40 runs there printed none.
+Each attempt is a sizes file under `design/sg13g2/attempts/`, judged on the schematic by `signoff run` with its sizes copied over `design/sg13g2/strongarm_boosted.sizes.tcl`, with the figures below. The written design is the committed `design/sg13g2/strongarm_boosted.sizes.tcl`. Offsets are over signoff's 40 samples. Decision times here are of +1 mV, the decision bench's only sign before c6dbc3f. Signoff gave the first attempt no offset at ss_cold, a stretch row, because 2 of its 40 runs there printed none.
 
 | Attempt | Commit | Corner | tdec_ps | cm_ratio | energy_fj | leakage_na |
 |---|---|---|---|---|---|---|

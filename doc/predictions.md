@@ -18,7 +18,7 @@ The sizing engine predicts the comparator's figures from the gm/ID tables, the f
 
 ## Figures
 
-The model on the schematic leaves the wiring out, and the model with wiring adds the committed wiring table. The ngspice figures are those of `signoff sim signoff/sky130.toml BENCH --corner CORNER`, with `--schematic` for the schematic, and 40 samples with seed 1221 for the offset. The decision model predicts the first edge after idle, while the bench prints the worse of the first and the steady cycle. The noise bench is not built yet, so the noise estimate has no ngspice figure.
+The model on the schematic leaves the wiring out, and the model with wiring adds the committed wiring table. The ngspice figures are those of `signoff sim signoff/sky130.toml BENCH --corner CORNER`, with `--schematic` for the schematic, and 40 samples with seed 1221 for the offset. The decision model predicts the first edge after idle, while the bench prints the worse of the first and the steady cycle. The decision bench took +1 mV alone before c6dbc3f, so its figures of an earlier commit are of +1 mV. The noise bench is not built yet, so the noise estimate has no ngspice figure.
 
 | Figure | Corner | Model, schematic | ngspice, schematic | Gap | Model with wiring | ngspice, extracted | Gap |
 |---|---|---|---|---|---|---|---|
