@@ -107,4 +107,4 @@ give the review's numbers.
      - The bench took +1 mV only, which the extracted cell's offset favours.
      - Both signs, worse taken; gate on the drawn cell.
      - tests/test_decision.tcl, tests/test_systematic.tcl.
-     - partly. −1 mV still fails.
+     - partly. −1 mV fails; the extraction's placement exceeds 1 mV at 0.45 VDD, ss_cold.
