@@ -77,7 +77,7 @@ Under signoff's rc extraction the offset has two parts. We split them with a cop
 - The capacitance. The crossing windows are not mirror images of themselves. The latch crossing faces the twist of channel 3 through the gap between the latch NMOS devices at the axis, so that LP couples 0.0916 fF to DN and LN 0.0868 fF to DP, and in the twist DP's crossing track lies nearer the tail line than DN's (3.062 against 3.032 fF to TAIL). With every net's resistors shorted, the capacitance alone gives +1.03 mV at 0.45 VDD and +1.53 mV at 0.85 VDD at ss_cold, and +1.53 mV at 0.85 VDD at tt.
 - The placement. The extraction puts each net's capacitance in four equal parts on four of the net's nodes, taken in the order of the node names that Magic gives. For LP and LN three of them are each other's mirror images, and the fourth is not. LP's lies on the gate of its inverter's PMOS and LN's on a gate of the left latch PMOS, each behind its gate contact. The mirror image of the cell, whose capacitance between each pair of nets is the same, gives −0.50 mV at 0.45 VDD and ss_cold where the drawn cell gives +4.42 mV. With each pair's capacitance set equal to its twin's, the two give +2.47 and −2.45 mV there, so at 0.45 VDD this part alone is over 1 mV.
 
-The balanced block costs wiring and speed. LP and LN carry 3.95 fF against 3 fF, held open in `signoff/budgets_open`. The energy row's 295 fJ at ff_hot is measured at +1 mV, the sign that the offset favours, which is worth about 1.5 fJ of it. With every net's resistors shorted the energy bench gives 293.8 fJ there, and 295.3 fJ once each pair's capacitance is set equal to its twin's.
+The balanced block costs wiring and speed. LP and LN carry 3.95 fF against 3 fF, held open in `signoff/budgets_open`. The energy row's 295 fJ at ff_hot is measured at +1 mV, the sign that the offset favours. The same bench with −1 mV gives 306.5 fJ there, over the 300 fJ limit. With every net's resistors shorted it gives 293.8 fJ at +1 mV and 295.1 fJ at −1 mV, and 295.3 and 296.9 fJ once each pair's capacitance is set equal to its twin's.
 
 ## Checks
 
