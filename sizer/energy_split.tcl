@@ -22,7 +22,7 @@ namespace eval energy_split {
 # Start and end of the bench's window, from its measure of the VDD charge
 proc energy_split::window {} {
     variable deck
-    if {![regexp -line {^meas tran charge_vdd INTEG i\(VDD\) FROM=(\S+) TO=(\S+)$} [read_text $deck] -> from to]} {
+    if {![regexp -line {^[ \t]*meas tran charge_vdd INTEG i\(VDD\) FROM=(\S+) TO=(\S+)$} [read_text $deck] -> from to]} {
         error "deck $deck: no measure of the VDD charge to take the window from"
     }
     return [list $from $to]
@@ -68,11 +68,21 @@ proc energy_split::with_input {text input name} {
     return [regsub -line -nocase {^\.param\s+vin\s*=.*$} $text ".param vin=$input"]
 }
 
+# A deck's text with its loop over both signs cut to the first, the sign of the bench's own input
+proc energy_split::first_sign {text name} {
+    set count [regexp -all -line {^foreach polarity 1 -1$} $text]
+    if {$count != 1} {
+        error "deck $name: $count lines of 'foreach polarity 1 -1', expected one"
+    }
+    return [regsub -line {^foreach polarity 1 -1$} $text {foreach polarity 1}]
+}
+
 # The energy bench with the charge of each source measured over the bench's own window, the outputs read at its
-# middle, and the input difference set to input in V, or the bench's own when input is empty
+# middle, and the input difference set to input in V, or the bench's own when input is empty. The deck runs
+# the first sign alone, so its figures and the appended measures are those of one run.
 proc energy_split::deck {sources output {input ""}} {
     variable deck
-    set text [read_text $deck]
+    set text [first_sign [read_text $deck] $deck]
     if {$input ne ""} {
         set text [with_input $text $input $deck]
     }

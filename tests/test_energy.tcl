@@ -14,6 +14,8 @@ start_cell steady_low_supply fake_steady.spice 1.62
 start_cell periods fake_periods.spice
 start_cell return fake_return.spice
 start_cell missing_dut no_dut.spice
+start_cell negative_draws fake_sign_negative_draws.spice
+start_cell positive_draws fake_sign_positive_draws.spice
 
 start real_cell [string map [list DECK $deck GOOD $good] {
     write_file $folder/strongarm_boosted.spice [netlist::write [sizes::read GOOD] boosted]
@@ -59,6 +61,51 @@ test energy.one_whole_fourth_period {
 # SIGN
 test energy.charge_returned_is_negative {
     within_one_percent [finish return] energy_fj [expr {-40e-15 * 1.8 * 1e15}]
+}
+
+# BOTH SIGNS
+# Each fake draws 20 uA from VDD at one sign of 1 mV and 10 uA at the other, and takes 20 fF on CLK at the sign
+# where it draws 10 uA and 10 fF at the other. Each figure is the greater of its two signs.
+test energy.greater_draw_at_negative_input {
+    within_one_percent [finish negative_draws] energy_fj [expr {20e-6 * 4e-9 * 1.8 * 1e15}]
+}
+
+test energy.greater_draw_at_positive_input {
+    within_one_percent [finish positive_draws] energy_fj [expr {20e-6 * 4e-9 * 1.8 * 1e15}]
+}
+
+test energy.greater_clock_at_positive_input {
+    within_one_percent [finish negative_draws] energy_clock_fj [expr {20e-15 * 1.8 * 1.8 * 1e15}]
+}
+
+test energy.greater_clock_at_negative_input {
+    within_one_percent [finish positive_draws] energy_clock_fj [expr {20e-15 * 1.8 * 1.8 * 1e15}]
+}
+
+# One line for each sign, with the draw and the clock capacitance of that sign
+proc sign_line {name polarity current capacitance} {
+    set lines [regexp -all -inline -line "^energy: polarity $polarity takes .*$" [run_log $name]]
+    if {[llength $lines] != 1} {
+        error "$name: [llength $lines] lines of polarity $polarity, expected one"
+    }
+    if {![regexp {takes (\S+) fJ from VDD and (\S+) fJ from the clock$} [lindex $lines 0] -> energy clock]} {
+        error "$name: can't read '[lindex $lines 0]'"
+    }
+    set expected [list [expr {$current * 4e-9 * 1.8 * 1e15}] [expr {$capacitance * 1.8 * 1.8 * 1e15}]]
+    foreach value [list $energy $clock] hand $expected {
+        if {![string is double -strict $value] || abs($value - $hand) > 0.01 * $hand} {
+            error "$name: '[lindex $lines 0]', expected $hand fJ within 1 %"
+        }
+    }
+}
+
+test energy.each_sign_in_the_log {
+    finish negative_draws
+    finish positive_draws
+    sign_line negative_draws 1 10e-6 20e-15
+    sign_line negative_draws -1 20e-6 10e-15
+    sign_line positive_draws 1 20e-6 10e-15
+    sign_line positive_draws -1 10e-6 20e-15
 }
 
 # BROKEN RUNS

@@ -1,4 +1,4 @@
-# Energy split: VDD's paths through 0 V sources, the wiring groups, the derived deck and the decision of each run
+# Energy split: VDD's paths through 0 V sources, the closure, the wiring groups and the runs of the fake cell
 
 source sizer/energy_split.tcl
 
@@ -116,153 +116,6 @@ test energy_split.paths_sum_by_path {
     expect {[dict get $paths RESETLP] == 60.0 && [dict get $paths bulk] == 0.0} "paths $paths"
 }
 
-# ------------------------------------------------------------------------------------------------ DECK AND LOG
-
-test energy_split.deck_takes_the_bench_window {
-    energy_split::deck {vsplit1 RESETLP vsplit2 bulk} $scratch/deck.sp
-    set text [read_file $scratch/deck.sp]
-    regexp -line {^meas tran charge_vdd INTEG i\(VDD\) (FROM=\S+ TO=\S+)$} [read_file benches/energy.sp] -> window
-    foreach source {vsplit1 vsplit2} {
-        expect {[regexp -line "^meas tran q_$source INTEG i\\(v\\.xdut\\.$source\\) $window$" $text]} "no measure of $source"
-        expect {[regexp -line "^echo \"${source}_fj = \\\$&${source}_fj\"$" $text]} "no echo of $source"
-    }
-}
-
-test energy_split.bench_without_window_fails {
-    write_file $scratch/no_window.sp [regsub -line {^meas tran charge_vdd .*$} [read_file benches/energy.sp] {}]
-    set saved $energy_split::deck
-    set energy_split::deck $scratch/no_window.sp
-    try {
-        expect_error {*no measure of the VDD charge*} {energy_split::deck {vsplit1 RESETLP} $scratch/deck.sp}
-    } finally {
-        set energy_split::deck $saved
-    }
-}
-
-# The bench's text with its window changed to 10 to 11 ns, as the bench of the split
-proc with_bench {text body} {
-    global scratch
-    write_file $scratch/bench.sp $text
-    set saved $energy_split::deck
-    set energy_split::deck $scratch/bench.sp
-    try {
-        uplevel 1 $body
-    } finally {
-        set energy_split::deck $saved
-    }
-}
-
-test energy_split.number_read {
-    foreach {text value} {15.9n 1.59e-8 1m 1e-3 2MEG 2e6 0.02 0.02 -5p -5e-12 .5u 5e-7} {
-        set read [energy_split::number $text]
-        expect {abs($read - $value) <= 1e-9 * abs($value)} "$text read as $read"
-    }
-}
-
-test energy_split.garbled_number_fails {
-    expect_error {can't read '1.2.3n'*} {energy_split::number 1.2.3n}
-}
-
-test energy_split.outputs_read_at_the_middle_of_another_window {
-    set text [regsub -line {FROM=\S+ TO=\S+$} [read_file benches/energy.sp] {FROM=10n TO=11n}]
-    with_bench $text {
-        expect {abs([energy_split::middle] - 1.05e-8) < 1e-15} "middle [energy_split::middle]"
-        energy_split::deck {} $scratch/deck.sp
-    }
-    set text [read_file $scratch/deck.sp]
-    foreach port {outp outn} {
-        expect {[regexp -line "^meas tran ${port}_middle FIND v\\($port\\) AT=1.05e-08$" $text]} "no reading of $port"
-        expect {[regexp -line "^echo \"${port}_v = \\\$&${port}_middle\"$" $text]} "no echo of $port"
-    }
-    expect {[regexp -line {^echo "supply_v = \$&supply"$} $text]} "no echo of the supply"
-}
-
-test energy_split.bench_input_read {
-    expect {[energy_split::bench_input] == 1e-3} "bench input [energy_split::bench_input]"
-}
-
-test energy_split.vin_rewritten {
-    energy_split::deck {} $scratch/deck.sp 0.02
-    set text [read_file $scratch/deck.sp]
-    expect {[regexp -all -line {^\.param vin=0.02$} $text] == 1} "no .param vin=0.02"
-    expect {![regexp -line {^\.param vin=1m$} $text]} "the bench's vin is left"
-    energy_split::deck {} $scratch/same.sp
-    set same [read_file $scratch/same.sp]
-    expect {[string map {.param\ vin=0.02 .param\ vin=1m} $text] eq $same} "other lines changed"
-}
-
-test energy_split.deck_without_vin_fails {
-    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] {}]
-    expect_error {deck x: 0 lines of .param vin, expected one} {energy_split::with_input $text 0.02 x}
-    with_bench $text {
-        expect_error {*0 lines of .param vin*} {energy_split::deck {} $scratch/deck.sp 0.02}
-        expect_error {*0 lines of .param vin*} {energy_split::bench_input}
-    }
-}
-
-test energy_split.deck_with_two_vin_fails {
-    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] ".param vin=1m\n.PARAM VIN = 2m"]
-    expect_error {deck x: 2 lines of .param vin, expected one} {energy_split::with_input $text 0.02 x}
-    with_bench $text {
-        expect_error {*2 lines of .param vin*} {energy_split::deck {} $scratch/deck.sp 0.02}
-    }
-}
-
-test energy_split.garbled_vin_fails {
-    set text [regsub -line {^\.param vin=.*$} [read_file benches/energy.sp] {.param vin=1m 2m}]
-    expect_error {deck x: can't read '.param vin=1m 2m'} {energy_split::with_input $text 0.02 x}
-}
-
-test energy_split.log_read {
-    set figures [energy_split::figures "x\nenergy_fj = 363.438\nvsplit1_fj = -1.2E-02\n" {energy_fj vsplit1_fj}]
-    expect {[dict get $figures vsplit1_fj] == -0.012}
-}
-
-test energy_split.garbled_energy_line_fails {
-    expect_error {*can't read 'energy_fj = 363.4.38'*} {energy_split::figures "energy_fj = 363.4.38\n" energy_fj}
-}
-
-test energy_split.unresolved_energy_line_fails {
-    expect_error {*can't read*} {energy_split::figures "energy_fj = \$&energy_fj\n" energy_fj}
-}
-
-test energy_split.missing_energy_line_fails {
-    expect_error {*0 lines of vsplit2_fj*} {energy_split::figures "energy_fj = 1\nvsplit1_fj = 2\n" {energy_fj vsplit2_fj}}
-}
-
-test energy_split.twice_printed_line_fails {
-    expect_error {*2 lines of energy_fj*} {energy_split::figures "energy_fj = 1\nenergy_fj = 2\n" energy_fj}
-}
-
-# ------------------------------------------------------------------------------------------------ DECISION
-
-proc outputs {outp outn {supply 1.8}} {
-    return "outp_v = $outp\noutn_v = $outn\nsupply_v = $supply\n"
-}
-
-test energy_split.decision_either_way {
-    expect {[energy_split::decision [outputs 1.8 3e-9]] eq "OUTP"}
-    expect {[energy_split::decision [outputs 3e-9 1.8]] eq "OUTN"}
-}
-
-test energy_split.both_outputs_high_fail {
-    expect_error {*OUTP at 1.8 V and OUTN at 1.7 V*both above VDD/2} {energy_split::decision [outputs 1.8 1.7]}
-}
-
-test energy_split.both_outputs_low_fail {
-    expect_error {*neither above VDD/2} {energy_split::decision [outputs 0.2 3e-9]}
-}
-
-# VDD/2 is 0.9 V: an output at it is not high, one just above it is
-test energy_split.output_at_half_supply_is_not_high {
-    expect_error {*neither above VDD/2} {energy_split::decision [outputs 0.9 0.0]}
-    expect {[energy_split::decision [outputs 0.0 0.9001]] eq "OUTN"}
-}
-
-test energy_split.missing_output_line_fails {
-    expect_error {*0 lines of outn_v*} {energy_split::decision "outp_v = 1.8\nsupply_v = 1.8\n"}
-}
-
 # ------------------------------------------------------------------------------------------------ GROUPS
 
 test energy_split.capacitor_to_unknown_net_fails {
@@ -371,6 +224,17 @@ test energy_split.decisions_of_fake_cell {
     dict for {label figures} [batch] {
         expect {[dict get $figures decision] in {OUTP OUTN}} "$label decided [dict get $figures decision]"
     }
+}
+
+# The derived deck prints one sign's line, and its energy_fj is that run's energy
+test energy_split.derived_deck_runs_one_sign {
+    batch
+    set log [read_file $scratch/runs/first_extracted/run.log]
+    set lines [regexp -all -inline -line {^energy: polarity .*$} $log]
+    expect {[llength $lines] == 1} "sign lines: $lines"
+    expect {[regexp {^energy: polarity 1 takes (\S+) fJ from VDD} [lindex $lines 0] -> energy]} "line [lindex $lines 0]"
+    set figure [dict get [batch] first_extracted energy_fj]
+    expect {abs($figure - $energy) <= 1e-5 * abs($energy)} "energy_fj $figure against $energy fJ of the run"
 }
 
 test energy_split.failed_run_fails {

@@ -7,7 +7,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `strongarm_
 | Bench | Figures | What the deck does |
 |---|---|---|
 | decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of eight cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Six cases take +1 mV and −1 mV at VCM = 0.5, 0.45 and 0.85 VDD (mid, mid_negative, low, low_negative, high, high_negative), two take +100 mV and −100 mV at 0.45 VDD (plus, minus). Each time is measured on the first edge after idle and on the sixth edge, from CLK at VDD/2 to the rising output at VDD/2, and the worst of both signs and both cycles is printed. |
-| energy | energy_fj, energy_clock_fj | 1 mV at VCM = VDD/2. The charge from VDD over the fourth period, times VDD. The clock figure is the charge into CLK over the high phase of that period, times VDD. |
+| energy | energy_fj, energy_clock_fj | +1 mV and −1 mV at VCM = VDD/2, one transient for each sign. The charge from VDD over the fourth period, times VDD. The clock figure is the charge into CLK over the high phase of that period, times VDD. Each figure is the greater of the two signs, because the cell's systematic offset favours one sign and the other regenerates from less net input and draws more. A line starting with `energy:` gives each sign's two energies. |
 | offset | offset_mv | One cell at VCM = VDD/2 and 20 fF per output. Each trial starts from the operating point with CLK low and reads the first decision after idle, OUTP above OUTN 1.4 ns after the edge at 0.1 ns. The inputs ±150 mV are tried first, and then 10 halvings leave 0.29 mV, finer than the 0.5 mV that a twelfth of the 6 mV limit asks. The figure is the voltage in series with INP that the cell acts as if it had, so a cell that flips at −20 mV prints +20 mV. A cell that decides wrong at a bound prints a line starting with `offset:` and no value. |
 | leakage | leakage_na, leakage_high_na | The sum of the current magnitudes from VDD, CLK, INP and INN. With CLK low it is the operating point, inputs at VDD/2. With CLK high it is the average over the last 20 ns of a 200 ns hold after a 1 mV decision. |
 
@@ -39,7 +39,7 @@ Every deck sets `.option klu`. KLU factors the extracted SKY130 cell's 702 equat
 | leakage | ss_cold | leakage_na | 0.000738 | 0.000736 | 14.6 | 5.1 |
 | leakage | ss_cold | leakage_high_na | 0.03149 | 0.03167 | | |
 
-Each CPU figure covers the run at the nominal supply and the run of the stretch rows at the other supply of that corner. The two leakage figures at ss_cold are currents under 1 pA, where the solvers part by 0.3 and 0.6 %.
+Each CPU figure covers the run at the nominal supply and the run of the stretch rows at the other supply of that corner. Energy figures here are of +1 mV, the energy bench's only sign at the time. The two leakage figures at ss_cold are currents under 1 pA, where the solvers part by 0.3 and 0.6 %.
 
 The offset bench searched to 18 µV until this change, in 14 halvings that each simulated 2.95 ns at a 10 ps step cap. It now searches to 0.29 mV in 10 halvings, simulates 1.55 ns from an edge at 0.1 ns, and reads the decision 1.4 ns after the edge. The 0.9 ns before the old edge only repeated the operating point. One sample of the extracted SKY130 cell at tt takes 3.8 CPU-s against 18.6 CPU-s before, over 8 samples of `signoff sim signoff/sky130.toml offset --corner tt --samples 8` with each deck. We ran both decks on five mismatch samples (ngspice seeds 1 to 5) through `benches/run.tcl` on the extracted SKY130 cell and the SG13G2 schematic of 7dc7c1f. Every new figure lies within 0.14 mV of the old one, inside the new resolution of 0.29 mV.
 
@@ -67,7 +67,7 @@ We priced each bench on a machine of 8 cores with nothing else running, on commi
 | leakage | run | 2.1 | 2.6 | 0.9 | 0.9 | 1.0 | 1.1 |
 | offset | sample | 3.5 | 4.0 | 1.1 | 1.1 | 1.8 | 1.6 |
 
-A signoff run thus spends about 2.3 CPU-minutes on the 40 offset samples of the extracted SKY130 cell and 1.2 on those of the SG13G2 schematic. `make mc-full` took 80 CPU-minutes and 10.8 minutes on 8 cores for its 2000 samples on commit 355d464.
+The energy bench then ran +1 mV alone, one transient per run where it now runs two. A signoff run thus spends about 2.3 CPU-minutes on the 40 offset samples of the extracted SKY130 cell and 1.2 on those of the SG13G2 schematic. `make mc-full` took 80 CPU-minutes and 10.8 minutes on 8 cores for its 2000 samples on commit 355d464.
 
 We timed each stage of `make test` one after another in a clean clone with an empty HOME, on the same machine with nothing else running, by `/usr/bin/time` on the make target or command of the stage. The tables, both engines, the budgets and the layout ran on commit 178a090, and the unit tests and the two signoff runs on 8f39cd6, whose only change is in a test.
 
@@ -83,7 +83,7 @@ We timed each stage of `make test` one after another in a clean clone with an em
 | SG13G2 sign-off | `signoff run signoff/sg13g2.toml` | 2.1 | 25 | SG13G2: 10 |
 | Monte Carlo freshness | `make mc-fresh` | 0.01 | 0.3 | |
 
-Within the SKY130 sign-off, signoff printed 38 s of wall time for spec and 54 s for faults, and within the SG13G2 one 14 s and 11 s. `signoff run signoff/sky130.toml --only spec` alone took 3.7 CPU-minutes, so the SKY130 faults and the other checks take about 4.3. The same for SG13G2 gives 1.5 CPU-minutes of spec and 0.5 of the rest. Run alone, `--only faults` repeats the spec runs that a whole run shares, so we do not price faults that way.
+The energy bench of these runs took +1 mV alone. Within the SKY130 sign-off, signoff printed 38 s of wall time for spec and 54 s for faults, and within the SG13G2 one 14 s and 11 s. `signoff run signoff/sky130.toml --only spec` alone took 3.7 CPU-minutes, so the SKY130 faults and the other checks take about 4.3. The same for SG13G2 gives 1.5 CPU-minutes of spec and 0.5 of the rest. Run alone, `--only faults` repeats the spec runs that a whole run shares, so we do not price faults that way.
 
 The whole of `.ci/run` on a clean clone of a04adb5 with an empty HOME took 6 min 12 s and 25.1 CPU-minutes on 8 cores, and 13 min 36 s and 25.8 CPU-minutes pinned to two cores by `taskset -c 0,1`, each with nothing else running (`/usr/bin/time bash .ci/run`). On 7dc7c1f it took 110 to 134 CPU-minutes, and 58 to 64 minutes pinned to two cores.
 
