@@ -18,12 +18,12 @@ start real_cell [string map [list DECK $deck GOOD $good] {
     bench::run sky130 tt DECK [list $folder/strongarm_boosted.spice] $folder
 }]
 
-# The deck with the closing brace of the clock-low cell's INP value lost
+# The deck with the closing brace of the INP value lost
 start garbled_deck [string map [list DECK $deck CASES $cases] {
     set text [read_file DECK]
-    set garbled [regsub -line {^(VLOWINP .*\{0\.5\*vdd)\}} $text {\1}]
+    set garbled [regsub -line {^(VINP .*\{0\.5\*vdd\+vin/2)\}} $text {\1}]
     if {$garbled eq $text} {
-        error "DECK has no VLOWINP value to garble"
+        error "DECK has no VINP value to garble"
     }
     write_file $folder/garbled.sp $garbled
     bench::run sky130 tt $folder/garbled.sp [list CASES/fake_signs.spice] $folder
