@@ -167,6 +167,7 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
             via1 $x $y along
             via1 [expr {$sign * $ring_x}] $y
             m2_bar $x $y [expr {$sign * $ring_x}] $y $strap_half
+            set shield [list [expr {abs($x) + [rule via1] / 2.0}] [expr {$y - [rule via1] / 2.0 - [rule via1_end]}]]
         }
 
         # DRAIN RISER
@@ -197,6 +198,13 @@ proc layout::latch_wiring {rows tap_y clock_x ring_x} {
         dict set clock level $top
         set clock_x [expr {-$clock_x}]
     }
+    # VSS SHIELD
+    # A metal2 line at the minimum width hangs from the full width of both inverters' VSS pads across the axis and
+    # screens the latch crossing from the twist of channel 3 below. Without it the two crossings couple DN to LP
+    # more than DP to LN, which left 1.5 mV of systematic offset at VCM = 0.85 VDD with the wiring's resistance
+    # shorted.
+    lassign $shield x top
+    rectangle m2 [expr {-$x}] [expr {$top - [rule m2_width]}] $x $top
     latch_crossing $low $high
     return [dict create outputs $outputs clock_level [dict get $clock level]]
 }
