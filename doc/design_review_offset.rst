@@ -104,7 +104,13 @@ give the review's numbers.
      - yes
    * - Issue 30
      - high
-     - The bench took +1 mV only, which the extracted cell's offset favours.
-     - Both signs, worse taken; gate on the drawn cell.
-     - tests/test_decision.tcl, tests/test_systematic.tcl.
-     - partly. −1 mV fails; the extraction's placement exceeds 1 mV at 0.45 VDD, ss_cold.
+     - The bench took +1 mV only. Crossing coupling and signoff's placement fail −1 mV.
+     - Both signs; a VSS line screens the latch crossing; make lumped stands in.
+     - tests/test_decision.tcl, tests/test_lumped.tcl.
+     - partly. ss_cold, 'tool:'.
+   * - Issue 35
+     - medium
+     - The energy bench took +1 mV only.
+     - Both signs, the greater printed.
+     - tests/test_energy.tcl.
+     - yes. ff_hot, 'tool:'.

@@ -9,13 +9,13 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `strongarm_
 | decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of eight cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Six cases take +1 mV and −1 mV at VCM = 0.5, 0.45 and 0.85 VDD (mid, mid_negative, low, low_negative, high, high_negative), two take +100 mV and −100 mV at 0.45 VDD (plus, minus). Each time is measured on the first edge after idle and on the sixth edge, from CLK at VDD/2 to the rising output at VDD/2, and the worst of both signs and both cycles is printed. |
 | energy | energy_fj, energy_clock_fj | +1 mV and −1 mV at VCM = VDD/2, one transient for each sign. The charge from VDD over the fourth period, times VDD. The clock figure is the charge into CLK over the high phase of that period, times VDD. Each figure is the greater of the two signs, because the cell's systematic offset favours one sign and the other regenerates from less net input and draws more. A line starting with `energy:` gives each sign's two energies. |
 | offset | offset_mv | One cell at VCM = VDD/2 and 20 fF per output. Each trial starts from the operating point with CLK low and reads the first decision after idle, OUTP above OUTN 1.4 ns after the edge at 0.1 ns. The inputs ±150 mV are tried first, and then 10 halvings leave 0.29 mV, finer than the 0.5 mV that a twelfth of the 6 mV limit asks. The figure is the voltage in series with INP that the cell acts as if it had, so a cell that flips at −20 mV prints +20 mV. A cell that decides wrong at a bound prints a line starting with `offset:` and no value. |
-| leakage | leakage_na, leakage_high_na | The sum of the current magnitudes from VDD, CLK, INP and INN. With CLK low it is the operating point, inputs at VDD/2. With CLK high it is the average over the last 20 ns of a 200 ns hold after a 1 mV decision. |
+| leakage | leakage_na, leakage_high_na | The sum of the current magnitudes from VDD, CLK, INP and INN. One cell takes both holds. With CLK low it is the operating point, inputs at VDD/2. With CLK high it is the average over the last 20 ns of a 200 ns hold after a 1 mV decision. |
 
 Every bench starts from its DC operating point with CLK low and solves it at gmin 1e-17. ngspice's default gmin of 1e-12 S leaks the tail node of the first sizing down to 0.475 V at ss_cold and VCM = 0.45 VDD, while an idle of milliseconds leaves it near 0.668 V, the value at gmin 1e-18. At 1e-17 it sits at 0.668 V too (`tclsh tests/run.tcl decision_idle`). A higher tail is what makes the first edge after idle slow or wrong (finding E4 of the review of the engine step).
 
 Three settings make that operating point hold:
 - The decks set `itl1=1000` and run 100 steps of spice3 gmin stepping (`optran 1 100 1 100n 10u 0`), without which ngspice found no operating point for the extracted cell at ss_cold.
-- The decision deck runs one cell at a time, once for each case. With five cells in one circuit ngspice found no operating point at ss_cold, though it found one for each cell alone.
+- The decision deck runs one cell at a time, once for each case. With five cells in one circuit ngspice found no operating point at ss_cold, though it found one for each cell alone. The leakage deck runs one cell for both holds, because with two cells ngspice found none at ss_cold for the cell with the VSS line under its latch block.
 - ngspice's transient fallback, a 10 µs ramp, stays on only for a gate that floats, as under the fault boost_gate_open. Its ramp leaves the tail at 0.41 V where the DC point is 0.65 V on the extracted cell at ss_cold, so signoff notes every run that needed it, and `tests/test_decision_idle.tcl` fails when the first sizing needs it.
 
 Until commit 9879103 the decision bench held CLK low for 100 ns of simulated time and ran five cells to 124 ns. A run on the extracted cell took about 315 s and now takes about 45 s (`signoff sim signoff/sky130.toml decision --corner ss_cold`). On the schematic of the first sizing the two forms agree within 1.3 ps at tt and ss_cold (`benches/run.tcl`).
