@@ -104,3 +104,4 @@ The balanced block costs wiring and energy. LP and LN carry 4.00 fF against 3 fF
 - `make test` runs `make budgets`, which extracts the committed cell and holds it against the budgets, the open ones excepted, `make systematic` and `make lumped`.
 - The floorplan test draws the grid's least and greatest corners and the committed sizes, runs signoff's DRC and LVS on each, and holds each against the budgets scaled by the wiring table.
 - Every wiring variant of `make wiring`, the two attempts and the committed sizes draw clean in signoff's DRC and LVS on 86cd163.
+- The wiring table `sizer/wiring/sky130.tsv` was fitted on variants drawn before the VSS line. We refitted it with `make wiring` on 3b97741 outside the repository, and `make sized` then wrote the same SKY130 sizes and other SG13G2 sizes: latch_n at L = 0.3 um in place of 0.2 um, and both reset PMOS at W = 0.5 um in place of 1.0 um. We kept the table as it was, so the SG13G2 sizes and their figures stand as the notes give them.
