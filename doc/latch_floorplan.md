@@ -97,6 +97,8 @@ Under signoff's own figures −1 mV is therefore decided wrong after idle at ss_
 
 The joined figures come from `make lumped` and the signoff figures from `signoff run signoff/sky130.toml`, both on d9b1ca3. Each figure is the worse of +1 mV and −1 mV, and "none" marks a decision of −1 mV that signoff's netlist gets wrong.
 
+At 1.62 V, the low end of the supply range, the joined copy at ss_cold gives tdec_ps 816.7 ps and no valid decision of +1 mV at 0.45 VDD on the steady edge, so cm_ratio has no value there. At tt it gives 564.2 ps and 1.19. The copy of 05cab8a gave 946.3 ps at ss_cold and no valid decision of −1 mV on the first edge at 0.45 and 0.85 VDD. We ran the decision bench through `bench::run` with the supply set to 1.62 V on the copies of d9b1ca3 and 05cab8a.
+
 The balanced block costs wiring and energy. LP and LN carry 4.00 fF against 3 fF, held open in `signoff/budgets_open`, of which the VSS line adds 0.05 fF, and it adds 0.19 fF to DP and DN. At ff_hot the energy bench takes 299.4 fJ at +1 mV and 305.2 fJ at −1 mV on signoff's netlist, 306.6 and 298.7 fJ on the mirror image's, and 298.8 and 296.7 fJ on the joined copy.
 
 ## Checks
