@@ -143,14 +143,15 @@ budgets: $(LAYOUT_SOURCES)
 systematic: budgets
 	tclsh sizer/systematic.tcl run $(BUDGETS_FOLDER)/extracted.spice build/systematic --open signoff/budgets_open
 
-# LUMPED COPY
-# The decision and energy benches at every corner on the cell that make budgets extracts, with each net's pieces
-# joined, held to the specification's limits. It stands in for signoff's rows of the two benches while signoff's
-# rc extraction places the capacitance of twin nets at nodes that do not correspond (signoff/pending).
-.PHONY: lumped
+# TWIN COPIES
+# The decision and energy benches at every corner on two copies of the cell that make budgets extracts, each with
+# the capacitance of the twin nets LP and LN on mirrored nodes, held to the specification's limits. It stands in
+# for signoff's rows of the two benches while signoff's rc extraction places that capacitance on nodes that do not
+# correspond (signoff/pending). A row that signoff/pending holds may miss here.
+.PHONY: twins
 
-lumped: budgets
-	tclsh sizer/lumped.tcl run $(BUDGETS_FOLDER)/extracted.spice build/lumped
+twins: budgets
+	tclsh sizer/twins.tcl run $(BUDGETS_FOLDER)/extracted.spice build/twins --open signoff/pending
 
 # PREDICTIONS
 # The engine's models beside ngspice on the schematic and the extracted cell, for doc/predictions.md, and for SG13G2
@@ -227,11 +228,11 @@ unit: tables
 
 # The unit tests and the sizing run side by side, because on two cores each fills the core that the other's
 # single-threaded stretches leave idle. The sizing extracts nothing. The unit tests, budgets and signoff all write
-# build/extracted/, so budgets and signoff come after. make systematic and make lumped each run make budgets first.
+# build/extracted/, so budgets and signoff come after. make systematic and make twins each run make budgets first.
 test: tables
 	$(MAKE) --no-print-directory -j2 -Otarget unit sized
 	$(MAKE) --no-print-directory systematic
-	$(MAKE) --no-print-directory lumped
+	$(MAKE) --no-print-directory twins
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff-run
 	$(MAKE) --no-print-directory mc-fresh

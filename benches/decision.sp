@@ -1,9 +1,11 @@
-Decision time of the StrongARM comparator at three common modes and both signs, after idle and in a steady cycle
+Decision time of the StrongARM comparator at three common modes and both signs, after idle and after a decision of each sign
 
 * SETTINGS
-* Idle is the DC operating point with CLK low, an endless hold. The first edge comes at 1 ns, and the steady
-* cycle is the sixth edge. Keep gmin at 1e-17 or less: the default 1e-12 S holds the tail node up to 0.2 V
-* below where a long idle leaves it, and a high tail is what makes the first edge slow or wrong.
+* Idle is the DC operating point with CLK low, an endless hold. The first edge comes at 1 ns. The input keeps
+* the case's sign for two edges, takes the opposite sign for the next two and the case's sign again for the
+* last two. The fifth edge thus comes after the opposite decision and the sixth after the same decision.
+* Keep gmin at 1e-17 or less: the default 1e-12 S holds the tail node up to 0.2 V below where a long idle
+* leaves it, and a high tail is what makes the first edge slow or wrong.
 * One cell is run once for each case, because ngspice found no operating point at gmin 1e-17 for five
 * cells in one circuit at ss_cold, though it found one for each cell alone.
 * KLU in place of ngspice's default solver cuts the CPU time of a run on the extracted SKY130 cell by 2 to 3 times,
@@ -17,11 +19,13 @@ Decision time of the StrongARM comparator at three common modes and both signs, 
 .param first_edge=1n
 
 * SOURCES
+* The input swaps its sign at 2 periods and swaps back at 4 periods, each time in the low phase of CLK,
+* 1 ns before the next edge.
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 PULSE(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
-VINP inp 0 {vcm*vdd+vin/2}
-VINN inn 0 {vcm*vdd-vin/2}
+VINP inp 0 PULSE({vcm*vdd+vin/2} {vcm*vdd-vin/2} {2*period} {edge} {edge} {2*period-edge} {4*period})
+VINN inn 0 PULSE({vcm*vdd-vin/2} {vcm*vdd+vin/2} {2*period} {edge} {edge} {2*period-edge} {4*period})
 
 * CELL
 XDUT clk inp inn outp outn vdd vss strongarm_boosted
@@ -37,8 +41,9 @@ set num_threads=1
 optran 1 100 1 100n 10u 0
 
 * CASES
-* 1 mV of each sign at VCM = 0.5, 0.45 and 0.85 VDD, and +100 mV and -100 mV at 0.45 VDD. Each case's right
-* output is the one that must rise: OUTP for a positive input, OUTN for a negative one.
+* 1 mV of each sign at VCM = 0.5, 0.45 and 0.85 VDD, and +100 mV and -100 mV at 0.45 VDD. A case's sign
+* is that of its input on the measured edges, and its right output is the one that must rise there, OUTP for
+* a positive case and OUTN for a negative one.
 * A systematic offset favours one sign of 1 mV, so the other sign can be slow or wrong after idle.
 * Vectors are filled one element at a time, because compose read 0.1 as 0.
 let common_modes = vector(8)
@@ -59,7 +64,7 @@ let inputs[4] = 1e-3
 let inputs[5] = -1e-3
 let inputs[6] = 0.1
 let inputs[7] = -0.1
-let times = vector(16)
+let times = vector(24)
 let index = 0
 foreach case mid mid_negative low low_negative high high_negative plus minus
   let volts = common_modes[index]
@@ -72,12 +77,15 @@ foreach case mid mid_negative low low_negative high high_negative plus minus
   tran 1p 24.5n 0 10p
 
 * CYCLES
-* A decision counts when the right output crosses VDD/2 within the high phase and the other stays below.
+* Cycle 0 is the first edge after idle, cycle 1 the fifth edge, after the opposite decision, and cycle 2
+* the sixth edge, after the same decision. A decision counts when the right output crosses VDD/2 within the
+* high phase and the other stays below.
   let half = 0.5 * v(vdd)[0]
   let high_phase = 2n - 50p
-  let starts = vector(2)
+  let starts = vector(3)
   let starts[0] = 1n - 100p
-  let starts[1] = 1n + 5 * 4n - 100p
+  let starts[1] = 1n + 4 * 4n - 100p
+  let starts[2] = 1n + 5 * 4n - 100p
   if $input gt 0
     let right = v(outp)
     let other = v(outn)
@@ -86,7 +94,7 @@ foreach case mid mid_negative low low_negative high high_negative plus minus
     let other = v(outp)
   end
   let cycle = 0
-  while cycle lt 2
+  while cycle lt 3
     let start = starts[cycle]
     let stop = start + 100p + high_phase
     let delay = -1
@@ -99,24 +107,31 @@ foreach case mid mid_negative low low_negative high high_negative plus minus
     end
     if cycle eq 0
       set first = "$&delay"
-    else
-      set steady = "$&delay"
+    end
+    if cycle eq 1
+      set opposite = "$&delay"
+    end
+    if cycle eq 2
+      set same = "$&delay"
     end
     let cycle = cycle + 1
   end
   destroy all
-  let times[2 * index] = $first
-  let times[2 * index + 1] = $steady
+  let times[3 * index] = $first
+  let times[3 * index + 1] = $opposite
+  let times[3 * index + 2] = $same
+  echo "times: cell $case $first $opposite $same"
   let index = index + 1
 end
 
 * FIGURES
-* Times of each common mode: +1 mV after idle and steady, then -1 mV the same. The ratio pairs low and high
-* by position, so both keep this order. A time of -1 marks a cycle without a valid decision.
-let times_mid = times[0,3]
-let times_low = times[4,7]
-let times_high = times[8,11]
-let times_sign = times[12,15]
+* Times of each common mode, +1 mV after idle, after the opposite decision and after the same decision, then
+* -1 mV in the same order. The ratio pairs low and high by position, so both keep this order. A time of -1
+* marks a cycle without a valid decision.
+let times_mid = times[0,5]
+let times_low = times[6,11]
+let times_high = times[12,17]
+let times_sign = times[18,23]
 let valid_mid = vecmin(times_mid) gt 0
 let valid_low = vecmin(times_low) gt 0
 let valid_high = vecmin(times_high) gt 0

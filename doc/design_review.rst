@@ -63,12 +63,13 @@ review's scale of severity.
        ss_cold for one sizing). At VCM = 0.45 VDD the boosted cell raised the
        wrong output after idle for inputs up to 100 mV.
      - The decision bench measures the first edge after idle, the DC
-       operating point with CLK low (finding E4), and the steady sixth edge,
-       and prints the worse. A wrong output,
+       operating point with CLK low (finding E4), the fifth edge after the
+       opposite decision and the sixth edge after the same decision, and
+       prints the worst. A wrong output,
        or both outputs crossing VDD/2 in one cycle, voids the figure. The
        bench also checks the sign at that common mode and amplitude. The
        engine accepts a candidate only after a schematic run at ss_cold
-       decides correctly in both cycles.
+       decides correctly in every measured cycle.
      - The decision bench, with its unit cases in tests/test_decision.tcl.
        A cell with swapped inputs must give no decision time.
      - yes

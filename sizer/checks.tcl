@@ -1,7 +1,7 @@
 # ngspice checks of the sizing engine's short list, their corrections, and the sizes-level faults
 
 # CHECKS
-# Schematic runs of one design: the decision bench at the slow corners (sign and time, both cycles), energy
+# Schematic runs of one design: the decision bench at the slow corners (sign and time, every measured cycle), energy
 # and leakage at ff_hot, and gate shifts at tt of the boost and latch NMOS pairs, whose sensitivities the
 # calibration fits. The other pairs keep the phase model (input 1, the rest 0) to save a run each: the input
 # measured 1.00 at every calibration point so far, and latch PMOS and reset pairs under 0.1, which with their

@@ -161,10 +161,12 @@ test decision.cm_ratio_positive_sign_greater {
 }
 
 # WRONG-OUTPUT VOIDS
+# The fake cell keeps its steady delays on every edge after the first, so a fault in the steady cycle shows
+# in cycle 1, after the opposite decision, and in cycle 2, after the same decision.
 test decision.other_output_crossing_voids_tdec {
     set figures [finish other_output]
     expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
-    expect {[regexp -line {^decision: cell mid gave no valid decision in cycle 1$} [run_log other_output]]}
+    expect {[voided other_output] eq {{mid 1} {mid 2}}} "voided [voided other_output]"
     near $figures tdec_high_ps 300 2
     near $figures tdec_low_ps 300 2
     near $figures cm_ratio 1.0 0.01
@@ -191,7 +193,8 @@ test decision.negative_wrong_after_idle_voids_tdec {
 
 test decision.negative_wrong_in_steady_cycle_voids_tdec_high {
     set figures [finish negative_wrong_in_steady_cycle]
-    expect {[voided negative_wrong_in_steady_cycle] eq {{high_negative 1}}} "voided [voided negative_wrong_in_steady_cycle]"
+    expect {[voided negative_wrong_in_steady_cycle] eq {{high_negative 1} {high_negative 2}}} \
+        "voided [voided negative_wrong_in_steady_cycle]"
     foreach name {tdec_high_ps cm_ratio} {
         expect {![dict exists $figures $name]} "$name is printed"
     }
@@ -201,7 +204,8 @@ test decision.negative_wrong_in_steady_cycle_voids_tdec_high {
 
 test decision.negative_without_decision_voids_tdec {
     set figures [finish negative_silent]
-    expect {[voided negative_silent] eq {{mid_negative 0} {mid_negative 1}}} "voided [voided negative_silent]"
+    expect {[voided negative_silent] eq {{mid_negative 0} {mid_negative 1} {mid_negative 2}}} \
+        "voided [voided negative_silent]"
     expect {![dict exists $figures tdec_ps]} "tdec_ps is printed"
     near $figures tdec_low_ps 300 2
     near $figures tdec_high_ps 300 2

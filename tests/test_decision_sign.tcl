@@ -40,6 +40,7 @@ proc start_fake {name args} {
 start_fake all_right
 start_fake wrong_after_idle wrong_sign_idle_plus.spice
 start_fake wrong_in_steady_cycle wrong_sign_steady_minus.spice
+start_fake wrong_after_opposite wrong_sign_opposite_minus.spice
 
 # DELAYS
 # The fake answers after 350 ps at mid, 250 ps at high and 600 ps at low common mode, where the sign cells
@@ -54,7 +55,8 @@ test decision_sign.all_right_gives_all_figures {
 }
 
 # WRONG SIGN
-# One sign cell raises the wrong output on one edge only, and the 1 mV cells all decide rightly.
+# One sign cell raises the wrong output on one edge only, and the 1 mV cells all decide rightly. The steady
+# cycle of the fake is the sixth edge, which the deck measures as cycle 2, after the same decision.
 test decision_sign.wrong_sign_after_idle_voids_low {
     set figures [finish wrong_after_idle]
     expect {[voided wrong_after_idle] eq {{plus 0}}} "voided [voided wrong_after_idle]"
@@ -65,14 +67,23 @@ test decision_sign.wrong_sign_after_idle_voids_low {
     near $figures tdec_high_ps 250 2
 }
 
-test decision_sign.wrong_sign_in_steady_cycle_voids_low {
-    set figures [finish wrong_in_steady_cycle]
-    expect {[voided wrong_in_steady_cycle] eq {{minus 1}}} "voided [voided wrong_in_steady_cycle]"
-    foreach name {tdec_low_ps cm_ratio} {
-        expect {![dict exists $figures $name]} "$name is printed"
+# A wrong sign at -100 mV on one later edge voids the low figures alone
+proc wrong_sign_later {name voided} {
+    set figures [finish $name]
+    expect {[voided $name] eq $voided} "voided [voided $name]"
+    foreach figure {tdec_low_ps cm_ratio} {
+        expect {![dict exists $figures $figure]} "$figure is printed"
     }
     near $figures tdec_ps 350 2
     near $figures tdec_high_ps 250 2
+}
+
+test decision_sign.wrong_sign_in_steady_cycle_voids_low {
+    wrong_sign_later wrong_in_steady_cycle {{minus 2}}
+}
+
+test decision_sign.wrong_sign_after_opposite_decision_voids_low {
+    wrong_sign_later wrong_after_opposite {{minus 1}}
 }
 
 # Runs that a failed case left unread

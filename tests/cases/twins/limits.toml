@@ -1,4 +1,4 @@
-# Rows of a specification for the limits reader of sizer/lumped.tcl, with the kit's names and other maxima
+# Rows of a specification for the limits reader of sizer/twins.tcl, with the kit's names and other maxima
 kind = "analog"
 
 [[corner]]

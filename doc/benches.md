@@ -6,7 +6,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `strongarm_
 
 | Bench | Figures | What the deck does |
 |---|---|---|
-| decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of eight cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Six cases take +1 mV and −1 mV at VCM = 0.5, 0.45 and 0.85 VDD (mid, mid_negative, low, low_negative, high, high_negative), two take +100 mV and −100 mV at 0.45 VDD (plus, minus). Each time is measured on the first edge after idle and on the sixth edge, from CLK at VDD/2 to the rising output at VDD/2, and the worst of both signs and both cycles is printed. |
+| decision | tdec_ps, tdec_low_ps, tdec_high_ps, cm_ratio | One cell is run once for each of eight cases, each from the DC operating point with CLK low, which stands for an endless idle. The first edge comes at 1 ns, and then CLK runs at a 4 ns period to 24.5 ns. Six cases take +1 mV and −1 mV at VCM = 0.5, 0.45 and 0.85 VDD (mid, mid_negative, low, low_negative, high, high_negative), two take +100 mV and −100 mV at 0.45 VDD (plus, minus). The input keeps the case's sign for the first two edges, takes the opposite sign for the next two and the case's sign again for the last two. Each time is measured from CLK at VDD/2 to the rising output at VDD/2 in three cycles, on the first edge after idle, on the fifth edge, after the opposite decision, and on the sixth edge, after the same decision. The worst of both signs and all three cycles is printed. A line starting with `times:` gives each case's three times. |
 | energy | energy_fj, energy_clock_fj | +1 mV and −1 mV at VCM = VDD/2, one transient for each sign. The charge from VDD over the fourth period, times VDD. The clock figure is the charge into CLK over the high phase of that period, times VDD. Each figure is the greater of the two signs, because the cell's systematic offset favours one sign and the other regenerates from less net input and draws more. A line starting with `energy:` gives each sign's two energies. |
 | offset | offset_mv | One cell at VCM = VDD/2 and 20 fF per output. Each trial starts from the operating point with CLK low and reads the first decision after idle, OUTP above OUTN 1.4 ns after the edge at 0.1 ns. The inputs ±150 mV are tried first, and then 10 halvings leave 0.29 mV, finer than the 0.5 mV that a twelfth of the 6 mV limit asks. The figure is the voltage in series with INP that the cell acts as if it had, so a cell that flips at −20 mV prints +20 mV. A cell that decides wrong at a bound prints a line starting with `offset:` and no value. |
 | leakage | leakage_na, leakage_high_na | The sum of the current magnitudes from VDD, CLK, INP and INN. One cell takes both holds. With CLK low it is the operating point, inputs at VDD/2. With CLK high it is the average over the last 20 ns of a 200 ns hold after a 1 mV decision. |
@@ -20,7 +20,7 @@ Three settings make that operating point hold:
 
 Until commit 9879103 the decision bench held CLK low for 100 ns of simulated time and ran five cells to 124 ns. A run on the extracted cell took about 315 s and now takes about 45 s (`signoff sim signoff/sky130.toml decision --corner ss_cold`). On the schematic of the first sizing the two forms agree within 1.3 ps at tt and ss_cold (`benches/run.tcl`).
 
-The decision bench counts a decision only when the right output crosses VDD/2 within the high phase and the other output stays below VDD/2. A cycle that fails prints a line starting with `decision:` and voids the figures that rest on it: a wrong or missing decision of either sign of 1 mV voids the figure of its common mode, and a wrong sign at ±100 mV voids tdec_low_ps and cm_ratio. cm_ratio is taken for each sign and each cycle, low over high of the same sign and cycle, and the greatest is printed, so that neither a slow first decision at high common mode nor the faster sign can hide a ratio over the limit.
+The decision bench counts a decision only when the right output crosses VDD/2 within the high phase and the other output stays below VDD/2. A cycle that fails prints a line starting with `decision:` that names the case and the cycle, 0 after idle, 1 after the opposite decision and 2 after the same decision. Such a cycle voids the figures that rest on it. A wrong or missing decision of either sign of 1 mV voids the figure of its common mode, and a wrong sign at ±100 mV voids tdec_low_ps and cm_ratio. cm_ratio is taken for each sign and each of the three cycles, low over high of the same sign and cycle, and the greatest is printed, so that neither a slow first decision at high common mode nor the faster sign can hide a ratio over the limit.
 
 One ngspice run of the eight cases on the extracted cell at ss_cold takes 15.6 CPU-s, and the whole `signoff sim signoff/sky130.toml decision --corner ss_cold`, with its extraction and its two runs, 34.7 CPU-s (both on c6dbc3f).
 
