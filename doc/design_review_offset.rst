@@ -105,12 +105,18 @@ give the review's numbers.
    * - Issue 30
      - high
      - The bench took +1 mV only. Crossing coupling and signoff's placement fail −1 mV.
-     - Both signs; a VSS line screens the latch crossing; make lumped stands in.
-     - tests/test_decision.tcl, tests/test_lumped.tcl.
+     - Both signs and three edges; a VSS line screens the latch crossing; make twins stands in.
+     - tests/test_decision.tcl, tests/test_twins.tcl.
      - partly. ss_cold, 'tool:'.
    * - Issue 35
      - medium
      - The energy bench took +1 mV only.
      - Both signs, the greater printed.
      - tests/test_energy.tcl.
-     - yes. ff_hot, 'tool:'.
+     - no. 304.2 fJ at ff_hot, listed.
+   * - Issue 38
+     - high
+     - The stand-in dropped the wiring's resistance, which adds 5 fJ and moves the offset by over 1 mV.
+     - make twins keeps every resistor; resized cells met energy only by losing cm_ratio elsewhere.
+     - tests/test_twins.tcl.
+     - no. cm_ratio and energy listed.

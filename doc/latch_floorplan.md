@@ -73,7 +73,7 @@ The block of cabde2b left the cell 16.4 mV of offset with mismatch off, from une
 
 The ss_cold corner is held open in `signoff/budgets_open`.
 
-Under signoff's rc extraction the offset has two parts, one from the capacitance between nets and one from where the extraction places it. We split them on the netlist of `make budgets` (signoff's rc extraction), on the netlist of the cell's mirror image, drawn by KLayout from the GDS and extracted by `tclsh sizer/wiring.tcl measure`, and on the copy of `make lumped`, which joins the pieces of each net. The runs used a copy of the offset bench with the common mode as a parameter, searched to 0.16 mV, through `benches/run.tcl` on d9b1ca3, outside the repository. Offsets are in mV at ss_cold.
+Under signoff's rc extraction the offset has two parts, one from the capacitance between nets and one from where the extraction places it. We split them on the netlist of `make budgets` (signoff's rc extraction), on the netlist of the cell's mirror image, drawn by KLayout from the GDS and extracted by `tclsh sizer/wiring.tcl measure`, and on a copy of it with the pieces of each net joined. The runs used a copy of the offset bench with the common mode as a parameter, searched to 0.16 mV, through `benches/run.tcl` on d9b1ca3, outside the repository. Offsets are in mV at ss_cold.
 
 | Edge and VCM | Drawn cell | Mirror image | Pieces joined |
 |---|---|---|---|
@@ -84,26 +84,44 @@ Under signoff's rc extraction the offset has two parts, one from the capacitance
 | steady, 0.85 VDD | +0.39 | +0.08 | +0.08 |
 
 - The capacitance. With the pieces joined, the offset is the capacitance's alone. It is at most 0.70 mV in magnitude at ss_cold, and +0.08 and +0.70 mV at tt on the first edge at 0.45 and 0.85 VDD. Before the VSS line, on 05cab8a, the latch crossing coupled DN to LP 0.0048 fF more than DP to LN, and the joined copy gave +1.48 mV on the first edge at 0.85 VDD at tt and at ss_cold.
-- The placement. The extraction puts each net's capacitance in four equal parts on four of the net's nodes, taken in the order of the node names that Magic gives. LP and LN get resistor networks that are equal value for value, yet their fourth parts sit on nodes that do not correspond. The mirror image has the same capacitance between every pair of nets as the drawn cell, so a faithful extraction would give both one netlist. Here the two differ by up to 5.8 mV.
+- The placement. The extraction puts each net's capacitance in four equal parts on four of the net's nodes, taken in the order of the node names that Magic gives. LP and LN get resistor networks that are equal value for value, yet one part of each sits on a node that does not mirror its twin's. The mirror image has the same capacitance between every pair of nets as the drawn cell, so a faithful extraction would give both one netlist. Here the two differ by up to 5.8 mV.
 
-Under signoff's own figures −1 mV is therefore decided wrong after idle at ss_cold at VCM = 0.45 and 0.5 VDD. `signoff/pending` holds decision_time, cm_ratio and energy with reasons that start with 'tool:', and `make lumped` stands in. It runs the decision and energy benches at the four corners on the joined copy and holds them to the specification's limits. The joined copy matches signoff's C-only extraction (`parasitics = "c"`) of the same GDS, which gives 447.338 ps of tdec_ps at tt where the joined copy gives 447.339 ps. It leaves out the wiring's resistance, which signoff's rc netlist carries. At +1 mV and 0.85 VDD, where the two netlists have the same offset, the rc netlist takes 635.9 ps at ss_cold and the joined copy 583.7 ps.
+`make twins` stands in for signoff's decision and energy rows. It keeps every resistor of signoff's rc netlist and writes two copies. In the leading copy LN's parts move to the nodes that mirror LP's, and in the following copy LP's move to the nodes that mirror LN's. It finds the mirror nodes by matching the two resistor networks value for value from the devices that each node meets. DP and DN, INP and INN and the nets that are their own mirror image, such as TAIL, VDD and VSS, get networks of other shapes, so their parts stay where the extraction puts them. Every device terminal of DP still sees the same resistance to the latch NMOS source as its mirror image on DN, and TAIL's input sources see the same resistance to the tail switch on both sides.
 
-| Corner | tdec_ps, joined (ps) | cm_ratio, joined | energy_fj, joined (fJ) | tdec_ps, signoff (ps) | cm_ratio, signoff | energy_fj, signoff (fJ) |
+| Corner | tdec_ps, twins (ps) | cm_ratio, twins | energy_fj, twins (fJ) | tdec_ps, signoff (ps) | cm_ratio, signoff | energy_fj, signoff (fJ) |
 |---|---|---|---|---|---|---|
-| tt | 447.3 | 1.13 | 274.1 | 535.8 | 1.22 | 278.1 |
-| ss_cold | 572.5 | 1.21 | 253.3 | none | none | 258.2 |
-| ss_hot | 557.7 | 1.13 | 280.7 | 634.5 | 1.12 | 282.4 |
-| ff_hot | 365.1 | 1.10 | 298.8 | 435.2 | 1.15 | 305.2 |
+| tt | 506.2 | 1.14 | 278.6 | 535.8 | 1.22 | 278.1 |
+| ss_cold | 662.5 | none | 256.2 | none | none | 258.2 |
+| ss_hot | 619.8 | 1.13 | 284.4 | 634.5 | 1.12 | 282.4 |
+| ff_hot | 413.1 | 1.13 | 304.2 | 435.2 | 1.15 | 305.2 |
 
-The joined figures come from `make lumped` and the signoff figures from `signoff run signoff/sky130.toml`, both on d9b1ca3. Each figure is the worse of +1 mV and −1 mV, and "none" marks a decision of −1 mV that signoff's netlist gets wrong.
+The twins figures are the worse copy of `make twins` and the signoff figures come from `signoff run signoff/sky130.toml`, both on b891f63. Each figure is the worst of +1 mV and −1 mV over the first edge after idle, the edge after the opposite decision and the edge after the same decision. "none" marks a wrong decision of ±1 mV.
 
-At 1.62 V, the low end of the supply range, the joined copy at ss_cold gives tdec_ps 816.7 ps and no valid decision of +1 mV at 0.45 VDD on the steady edge, so cm_ratio has no value there. At tt it gives 564.2 ps and 1.19. The copy of 05cab8a gave 946.3 ps at ss_cold and no valid decision of −1 mV on the first edge at 0.45 and 0.85 VDD. We ran the decision bench through `bench::run` with the supply set to 1.62 V on the copies of d9b1ca3 and 05cab8a.
+- On both copies −1 mV at 0.45 VDD is decided wrong on the first edge after idle at ss_cold, so cm_ratio has no value there. At ff_hot +1 mV at 0.85 VDD on the sixth edge keeps 0.03 mV of margin.
+- On the two copies +1 mV takes 304.0 and 304.2 fJ at ff_hot and −1 mV 299.9 and 300.1 fJ. The copy with each net's pieces joined took 298.8 and 296.7 fJ on d9b1ca3, so the wiring's resistance adds about 5 fJ.
+- At −40 °C the copies decide every case right at tt, with cm_ratio 1.34. At ff they decide +1 mV at 0.85 VDD wrong on the fifth and the sixth edge.
 
-The balanced block costs wiring and energy. LP and LN carry 4.00 fF against 3 fF, held open in `signoff/budgets_open`, of which the VSS line adds 0.05 fF, and it adds 0.19 fF to DP and DN. At ff_hot the energy bench takes 299.4 fJ at +1 mV and 305.2 fJ at −1 mV on signoff's netlist, 306.6 and 298.7 fJ on the mirror image's, and 298.8 and 296.7 fJ on the joined copy.
+We traced the offset of the leading copy to the placement of each net's parts. The runs used copies of the offset bench with the common mode as a parameter, searched to 0.02 mV on the first edge after idle and on the sixth edge of a constant input, through `benches/run.tcl` on b891f63, outside the repository. A part's electrical mirror is the node whose resistances to the mirrored device terminals are nearest to those of the part's node. On TAIL, VDD, CLK, LP and LN it matches within 5.4 ohm rms, and on DP and INP one part's best match is 40 and 70 ohm rms off. VSS keeps all its parts on its port node. Offsets are in mV.
+
+| Copy of the leading copy | First edge, 0.45 VDD, ss_cold | Sixth edge, 0.85 VDD, ff_hot | Sixth edge, 0.85 VDD, ff at −40 °C | Sixth edge, 0.45 VDD, ss_cold |
+|---|---|---|---|---|
+| as written | +1.28 | −0.97 | −1.08 | −0.62 |
+| TAIL's parts joined | +0.42 | | −1.46 | |
+| VDD's and VSS's parts joined | +0.46 | | −1.51 | |
+| DP's and DN's parts joined | +0.87 | | +0.46 | |
+| each part of TAIL split in half with its electrical mirror | +1.14 | −1.03 | −1.20 | −0.71 |
+| each part of TAIL, VDD, CLK and the twin nets split in half with its electrical mirror | +0.44 | +0.34 | +0.28 | −1.16 |
+
+- The cell turns near ±1 mV wherever the parts sit, and the placement moves the turning point by up to 1.4 mV. Joining a net's parts also drops its resistance, so those rows bound the placement's share from above.
+- Each input finger reaches DP or DN through about 440 ohm of its single diffusion contact and the diffusion. Halving every resistor of DP and DN on the leading copy moves the sixth edge at 0.85 VDD from −0.97 to −0.24 mV at ff_hot and from −1.08 to −0.28 mV at ff and −40 °C, and the first edge at 0.45 VDD at ss_cold from +1.28 to +1.24 mV.
+
+At 1.62 V, the low end of the supply range, both copies of `make twins` at ss_cold decide +1 mV at 0.45 VDD wrong on the fifth and sixth edges and −1 mV there wrong on the first edge, so cm_ratio has no value, and tdec_ps is 1063 ps, on the fifth edge of +1 mV at VDD/2. At tt they give 630.8 ps and 1.21. We ran the decision bench through `bench::run` with the supply set to 1.62 V on the copies of b891f63.
+
+The balanced block costs wiring and energy. LP and LN carry 4.00 fF against 3 fF, held open in `signoff/budgets_open`, of which the VSS line adds 0.05 fF, and it adds 0.19 fF to DP and DN. At ff_hot the energy bench takes 299.4 fJ at +1 mV and 305.2 fJ at −1 mV on signoff's netlist, and 306.6 and 298.7 fJ on the mirror image's.
 
 ## Checks
 
-- `make test` runs `make budgets`, which extracts the committed cell and holds it against the budgets, the open ones excepted, `make systematic` and `make lumped`.
+- `make test` runs `make budgets`, which extracts the committed cell and holds it against the budgets, the open ones excepted, `make systematic` and `make twins`.
 - The floorplan test draws the grid's least and greatest corners and the committed sizes, runs signoff's DRC and LVS on each, and holds each against the budgets scaled by the wiring table.
 - Every wiring variant of `make wiring`, the two attempts and the committed sizes draw clean in signoff's DRC and LVS on 86cd163.
 - The wiring table `sizer/wiring/sky130.tsv` was fitted on variants drawn before the VSS line. We refitted it with `make wiring` on 3b97741 outside the repository, and `make sized` then wrote the same SKY130 sizes and other SG13G2 sizes: latch_n at L = 0.3 um in place of 0.2 um, and both reset PMOS at W = 0.5 um in place of 1.0 um. We kept the table as it was, so the SG13G2 sizes and their figures stand as the notes give them.
