@@ -117,6 +117,6 @@ give the review's numbers.
    * - Issue 38
      - high
      - The stand-in dropped the wiring's resistance, which adds 5 fJ and moves the offset by over 1 mV.
-     - make twins keeps every resistor; resized cells met energy only by losing cm_ratio elsewhere.
+     - make twins keeps every resistor; resized cells met energy only by losing a held row.
      - tests/test_twins.tcl.
      - no. cm_ratio and energy listed.
