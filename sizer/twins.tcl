@@ -103,9 +103,7 @@ proc twins::open_rows {path} {
 proc twins::bench_run {netlist corner deck folder} {
     variable kit
     set figures [bench::run $kit $corner $deck [list $netlist] $folder]
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
+    set log [read_text [file join $folder run.log] "run log"]
     dict set figures said [regexp -all -inline -line {^decision: .*$} $log]
     return $figures
 }
